@@ -1,0 +1,43 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/cam16x16.toml
+export TMPDIR ?= /tmp
+
+.PHONY: all check levels benches function cell-sweep blocks test signoff clean
+
+all: levels benches cam-seq function
+
+include mk/logic.mk
+
+# GENERATED NETLISTS AND DECKS
+# Both are committed; these targets rewrite them from their generators.
+levels:
+	$(PYTHON) scripts/make_levels.py
+
+benches:
+	$(PYTHON) scripts/make_benches.py
+
+# MAIN JOB
+function: cam-seq
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# DESIGN SWEEPS
+cell-sweep:
+	$(PYTHON) scripts/cell_sweep.py
+
+blocks:
+	for deck in write_block power_gate_block; do \
+	  for corner in tt ss ff fs sf; do $(PYTHON) benches/blocks/run_block.py benches/blocks/$$deck.sp $$corner || exit 1; done; \
+	done
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cam-seq
+	$(SIGNOFF) run $(CONFIG)
+
+check: cam-seq test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+.subckt match_sa ml msen pre_n clr clamp match VDDP VSS
+
+* REFERENCE
+* The reference takes the same kick as the line when msen fires. Its capacitor is a gate, like the input
+* that kicks it. A MIM capacitor (11% corner spread) spread the threshold over 75 to 177 mV.
+xref_pre ref pre_n VDDP ml_precharge
+xref_cap VSS ref VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 fF, the node is then 0.7 of the line
+
+* INPUT PAIR AND TAIL
+* The 0.7 width ratio sets the threshold. The dummy gives dref the drain load of dml, so the ratio is not
+* cancelled by the larger device's own junction.
+xtail   tail msen VSS  VSS sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ tail falls within the msen edge
+xin_ml  dml  ml   tail VSS sky130_fd_pr__nfet_01v8 w=2.1  l=0.45 ad=0.609 as=0.315 pd=4.78 ps=2.4   $ area for offset, kick about 0.3 V
+xin_ref dref ref  tail VSS sky130_fd_pr__nfet_01v8 w=1.47 l=0.45 ad=0.426 as=0.221 pd=3.52 ps=1.77  $ 0.7 of the line input
+xin_dum dref VSS  tail VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.45 ad=0.183 as=0.095 pd=1.84 ps=0.93  $ makes up the width difference, always off
+
+* LATCH
+xln_hit  hit_n  miss_n dml  VSS  sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long for offset
+xln_miss miss_n hit_n  dref VSS  sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlp_hit  hit_n  miss_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ restores the losing side
+xlp_miss miss_n hit_n  VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RESET AND EQUALISER
+xrs_hit  hit_n msen VDDP   VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small, reset has the whole precharge
+xrs_miss miss_n msen VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrs_dml  dml  msen VDDP    VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrs_dref dref msen VDDP    VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xeq      hit_n msen miss_n VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* The tail is reset to VDDP as well. Left floating, it would start each decision from a level set by the
+* previous cycle's timing, and the kick on the two inputs, and so the threshold, would follow it.
+xrs_tail tail  msen VDDP   VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* HOLD LATCH
+* hit_n sets q and miss_n resets it. keep low (clr or clamp) forces qb high, which is match = 0.
+* hit_n and miss_n drive the NMOS next to VSS, whose channel is formed whenever the gate is high. Placed
+* higher in the stack, their gate load would follow the stored state and give the threshold hysteresis.
+xq_p1  q   hit_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ same input load as miss_n sees
+xq_p2  q   qb    VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xq_n1  q   qb    q1   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3   $ two in series
+xq_n2  q1  hit_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3  ps=3.58
+
+xqb_p1 qb  miss_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xqb_p2 qb  q      VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holding only
+xqb_p3 qb  keep   VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqb_n1 qb  q      qb1  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3   $ three in series
+xqb_n2 qb1 keep   qb2  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.225 as=0.225 pd=3.3  ps=3.3
+xqb_n3 qb2 miss_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.225 as=0.435 pd=3.3  ps=3.58
+
+* CLEAR AND CLAMP
+xk_p1 keep1 clr   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14  $ two in series
+xk_p2 keep  clamp keep1 VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=1.14 ps=2.26
+xk_n1 keep  clr   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, not timing critical
+xk_n2 keep  clamp VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* OUTPUT
+xo_p   match qb    VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ 10 fF, msen to match 0.45 to 0.54 ns at ss
+xo_n   match qb    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xclamp match clamp VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holds match low while VDDP is off
+
+.ends match_sa

@@ -1,0 +1,55 @@
+.subckt sl_driver key lclk eval clamp sl slb VDDP VSS
+
+* KEY LATCH
+* Transparent while lclk is low, so the key is in place before the rising edge and held through evaluate.
+* The key pin reaches gates only, so a driven pin can't feed the unpowered VDDP well through a junction in sleep.
+xclk_n  lclk_n lclk VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclk_p  lclk_n lclk VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin_p1  in_a   key  VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16  $ clocked inverter, stacked pair twice the width
+xin_p2  m      lclk in_a VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
+xin_n2  m    lclk_n in_b VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.72 ps=1.42
+xin_n1  in_b   key  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.72
+xkl_n   key_l  m    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkl_p   key_l  m    VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xfb_p1  fb_a   key_l VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.72  $ weak keeper, on while lclk is high
+xfb_p2  m      lclk_n fb_a VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.72 ps=1.42
+xfb_n2  m      lclk  fb_b VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.72 ps=1.42
+xfb_n1  fb_b   key_l VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.72
+xkn_n   key_n  key_l VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkn_p   key_n  key_l VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ISOLATION AND SELECT
+* drive_sl = (eval & ~key) | clamp and drive_slb = (eval & key) | clamp, each an AOI21 and an inverter.
+* A clamp forces the drivers to output the low that the clamp holds, so nothing fights on wake.
+xa_sl_n1 a_sl eval   s1   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16  $ stacked pair, twice the width
+xa_sl_n2 s1   key_n  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
+xa_sl_n3 a_sl clamp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa_sl_p1 a_sl eval   t1   VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=2.52 ps=1.56
+xa_sl_p2 a_sl key_n  t1   VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=2.52 ps=1.56
+xa_sl_p3 t1   clamp  VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.37 pd=1.56 ps=2.52
+xd_sl_n  d_sl a_sl   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd_sl_p  d_sl a_sl   VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ fanout 4 into the line driver
+
+xa_slb_n1 a_slb eval  s2   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
+xa_slb_n2 s2    key_l VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
+xa_slb_n3 a_slb clamp VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa_slb_p1 a_slb eval  t2   VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=2.52 ps=1.56
+xa_slb_p2 a_slb key_l t2   VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=2.52 ps=1.56
+xa_slb_p3 t2    clamp VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.37 pd=1.56 ps=2.52
+xd_slb_n  d_slb a_slb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd_slb_p  d_slb a_slb VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+
+* LINE DRIVERS
+* About 25 fF of line and 16 compare devices: the fall starts the search, so the NMOS is sized for 80 ps at ss.
+xsl_n  sl  d_sl  VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.45 as=0.87 pd=3.6 ps=6.6
+xsl_p  sl  d_sl  VDDP VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.16 pd=4.6 ps=8.6  $ restores every x within precharge
+xslb_n slb d_slb VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.45 as=0.87 pd=3.6 ps=6.6
+xslb_p slb d_slb VDDP VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.16 pd=4.6 ps=8.6
+
+* SLEEP CLAMPS
+* Gated from VDD, so they hold the lines low while VDDP is off.
+xclamp_sl  sl  clamp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp_slb slb clamp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends sl_driver

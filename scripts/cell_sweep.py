@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Sweep the cell's pulldown length and compare width: matched-cell guard at fs and one-mismatch fall time at ss."""
+
+import argparse
+import itertools
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+# worst guard: fs, 1.98 V, 85 C; slowest fall: ss, 1.62 V, -40 C
+GUARD_CORNER = ("fs", 1.98, 85)
+FALL_CORNER = ("ss", 1.62, -40)
+
+ROW = """* one match line: 16 cells, far-end mismatch in bit 0
+.lib {library} {process}
+.include {root}/cells/cam_cell.sp
+.temp {temp}
+.param vdd={vdd}
+vdd vdd 0 {vdd}
+xpre ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+vpre pre_n 0 pwl(0 0 1n 0 1.05n {vdd})
+cml ml 0 9f  $ wire estimate
+xfar ml 0 0 vdd sl0 vdd vdd 0 cam_cell lpd={lpd} wcmp={wcmp}
+{others}
+vsl sl_src 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)
+rsl sl_src sl0 200
+csl sl0 0 25f  $ search line estimate
+.ic v(xfar.d)={vdd} v(xfar.db)=0 {ics}
+.control
+tran 2p 6n
+meas tran t_fall when v(ml)={drop} fall=1
+let fall_ps = (t_fall - 1.25n) * 1e12
+echo "fall_ps = $&fall_ps"
+.endc
+.end
+"""
+
+
+def deck_text(process, vdd, temp, lpd, wcmp):
+    others = "\n".join(f"x{bit} ml 0 0 vdd vdd vdd vdd 0 cam_cell lpd={lpd} wcmp={wcmp}" for bit in range(1, 16))
+    ics = " ".join(f"v(x{bit}.d)={vdd} v(x{bit}.db)=0" for bit in range(1, 16))
+    return ROW.format(library=LIBRARY, process=process, root=ROOT, temp=temp, vdd=vdd, lpd=lpd, wcmp=wcmp,
+                      others=others, ics=ics, drop=vdd - 0.25)
+
+
+def run(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    return done.stdout
+
+
+def figure(text, name):
+    match = re.search(rf"(?m)^{name} = (\S+)", text)
+    if not match:
+        raise RuntimeError(f"no figure {name} in the ngspice output")
+    return float(match[1])
+
+
+def guard_mv(folder, lpd, wcmp):
+    deck = (ROOT / "benches/guard.sp").read_text()
+    deck = deck.replace("vdd_cell 0 cam_cell", f"vdd_cell 0 cam_cell lpd={lpd} wcmp={wcmp}")
+    deck = deck.replace("0.42 / 0.5", f"0.42 / {lpd}")
+    process, vdd, temp = GUARD_CORNER
+    head = f".lib {LIBRARY} {process}\n.include {ROOT}/cells/cam_cell.sp\n.temp {temp}\n"
+    deck = deck.replace(".param vdd=1.8", head + f".param vdd={vdd}", 1)
+    return figure(run(folder, f"guard_{lpd}_{wcmp}", deck), "guard_mv")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lengths", default="0.35,0.5,0.65")
+    parser.add_argument("--widths", default="0.42,0.6,0.84")
+    parser.add_argument("--out", default=str(ROOT / "build/cell_sweep"))
+    args = parser.parse_args()
+    folder = Path(args.out)
+    print("| pulldown L (um) | compare W (um) | guard at fs 1.98 V 85 C (mV) | 250 mV fall at ss 1.62 V -40 C (ps) |")
+    print("|---|---|---|---|")
+    for lpd, wcmp in itertools.product(args.lengths.split(","), args.widths.split(",")):
+        process, vdd, temp = FALL_CORNER
+        fall = figure(run(folder, f"fall_{lpd}_{wcmp}", deck_text(process, vdd, temp, lpd, wcmp)), "fall_ps")
+        print(f"| {lpd} | {wcmp} | {guard_mv(folder, lpd, wcmp):.0f} | {fall:.0f} |", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+# cam_seq input window at the slow corner
+
+## What we saw
+The routed sequencer meets setup at both corners but misses hold by 0.24 ns at the slow corner
+(ss, -40 C, 1.60 V). The failing path runs from the sleep pin through one a31oi gate to the D input of
+the state register. The stock flow reports that it cannot repair the hold check within its margin.
+
+## Cause
+The macro gives its inputs 0.5 ns of setup and 0.3 ns of hold at the clk pin. The state registers run
+on gclk, which at the slow corner arrives about 0.6 ns after clk because the kit clock gate drives the
+registers and the gclk port. With 0.1 ns of setup uncertainty and the 5% derates this leaves a window of
+roughly 0.3 ns for the delay from any command pin to a register. The se and we paths pass two gates and
+sit at the top of that window (0.33 ns of setup slack). The sleep path passes one gate and falls below it.
+A hold buffer of about 0.3 ns on the sleep branch would use up the setup slack, so the repair gives up.
+
+## What was tried
+- A clock tree from the stock flow put about 1.1 ns of latency at the slow corner behind the gate and
+  missed hold by 0.42 to 0.62 ns. CTS is now limited to the raw clk net, so the gate drives its sinks.
+- Port buffers added about 0.25 ns to the se and we paths and broke setup, so they are off.
+- The sleep pin is given 1.0 ns of setup, because the gate latch alone needs about 0.37 ns at the slow
+  corner.
+
+## Open
+Possible fixes are a balanced next-state structure in which every command pin passes the same depth of
+logic, a hold delay on the sleep branch placed by hand, or a wider hold at the pins from the macro's
+clock distribution. None has been run yet.
