@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import sys
@@ -17,7 +18,11 @@ CAP_LEVELS = [round(0.6 + 0.1 * index, 2) for index in range(16)]
 CAP_FREQUENCY = 100e6
 TABLE = re.compile(r"^table (\w+) (\S+) (\S+)\s*$")
 TIMING = ["timing_pre_ns", "timing_mismatch_ns", "timing_msen_ns", "timing_release_ns"]
-KICKS = ["kick_release_mv", "kick_sense_mv", "kick_level_v"]
+KICKS = ["kick_release_mv", "kick_sense_mv", "kick_level_v", "kick_window_ns"]
+RELEASE = 0.5e-9  # s, search lines of the previous search return high
+EDGE = 50e-12  # s, search line edges
+PRE_EDGE = 0.1e-9
+MSEN_EDGE = 0.3e-9
 
 
 def row(name, sl, slb, wl, pre_n, msen, match):
@@ -27,16 +32,18 @@ def row(name, sl, slb, wl, pre_n, msen, match):
     return f"{name} {pairs} {bits} {wl} {pre_n} {msen} 0 0 {match} vdd vdd 0 cam_row"
 
 
-def block_deck(recovery):
-    """One cell's pulldown and matched leakage against V_ML, the line's capacitance, and its kicks.
-    recovery (s): how long the matched compare nodes have been recovering at the middle of the window."""
-    sample = 1e-9 + recovery
+def block_deck(timing):
+    """One cell's pulldown and matched leakage against V_ML, the line's capacitance, and a matched row's kicks.
+    timing: (pre_n, mismatch, msen) in s after the previous search released its search lines, from the search run."""
+    pre, mismatch, sense = (RELEASE + delay for delay in timing)
+    sample = (pre + sense) / 2
     lines = ["* SUPPLIES", "vdd_block vdd 0 {vdd}", "",
              "* PULLDOWN", "* The cell stores 1 through its word line and compares with sl = 0, so x is a hard 0.",
              "xpulldown pd_ml vdd vdd 0 0 vdd vdd 0 cam_cell", "vpulldown pd_ml 0 {vdd}", "",
              "* MATCHED LEAKAGE",
-             "* The cells store 0 and slb returns high at 1 ns, so x recovers through the pass device as after a search.",
-             "vslb_src slb_src 0 pwl(0 0 1n 0 1.05n {vdd})", "rslb slb_src slb_rec 200", "cslb slb_rec 0 25f  $ search line estimate"]
+             "* The cells store 0 and slb returns high, so x recovers through the pass device as after a search.",
+             f"vslb_src slb_src 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + EDGE:.4g} {{vdd}})", "rslb slb_src slb_rec 200",
+             "cslb slb_rec 0 25f  $ search line estimate"]
     for index, level in enumerate(LEAK_LEVELS):
         lines.append(f"xleak{index} leak_ml{index} vdd 0 vdd vdd slb_rec vdd 0 cam_cell")
         lines.append(f"vleak{index} leak_ml{index} 0 {level}")
@@ -47,28 +54,35 @@ def block_deck(recovery):
     lines += ["vcap_fall xrow_fall.ml 0 dc {vdd} ac 1", "vcap_match xrow_match.ml 0 dc {vdd} ac 1",
               "cload_fall match_fall 0 10f", "cload_match match_match 0 10f"]
 
-    lines += ["", "* KICKS", "* A matched row: precharge released at 1 ns, slb falls at 1.15 ns, msen rises at 2.5 ns.",
-              "vpre_src pre_src 0 pwl(0 0 1n 0 1.1n {vdd})", "rpre pre_src pre_kick 100",
-              "vslbk_src slbk_src 0 pwl(0 {vdd} 1.15n {vdd} 1.2n 0)", "rslbk slbk_src slb_kick 200",
-              "cslbk slb_kick 0 25f  $ search line estimate",
-              "vmsen_src msen_src 0 pwl(0 0 2.5n 0 2.8n {vdd})", "rmsen msen_src msen_kick 100",
-              row("xrow_kick", ["vdd"] * 16, ["slb_kick"] * 16, "vdd", "pre_kick", "msen_kick", "match_kick"),
+    # Each edge is placed so that its mid point falls where the search run measured it.
+    lines += ["", "* KICKS",
+              "* A matched row on the search run's timeline: its compare nodes recover from a mismatch, the precharge",
+              "* is released, the other search line falls and msen rises.",
+              f"vslk_src slk_src 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + EDGE:.4g} {{vdd}})", "rslk slk_src sl_kick 200",
+              "cslk sl_kick 0 25f  $ search line estimate",
+              f"vslbk_src slbk_src 0 pwl(0 {{vdd}} {mismatch - EDGE:.4g} {{vdd}} {mismatch:.4g} 0)",
+              "rslbk slbk_src slb_kick 200", "cslbk slb_kick 0 25f  $ search line estimate",
+              f"vpre_src pre_src 0 pwl(0 0 {pre - PRE_EDGE / 2:.4g} 0 {pre + PRE_EDGE / 2:.4g} {{vdd}})",
+              "rpre pre_src pre_kick 100",
+              f"vmsen_src msen_src 0 pwl(0 0 {sense - MSEN_EDGE / 2:.4g} 0 {sense + MSEN_EDGE / 2:.4g} {{vdd}})",
+              "rmsen msen_src msen_kick 100",
+              row("xrow_kick", ["sl_kick"] * 16, ["slb_kick"] * 16, "vdd", "pre_kick", "msen_kick", "match_kick"),
               "cload_kick match_kick 0 10f"]
 
     start, stop, step = PULLDOWN_SWEEP
     lines += ["", ".control", "save all",
-              f"tran 5p {max(sample, 3e-9) + 0.1e-9:.4g}",
+              f"tran 5p {sense + MSEN_EDGE:.4g}",
               "let vdd_level = v(vdd)[0]",
               "meas tran kick_pre_half when v(pre_kick)=vdd_level/2 rise=1",
               "meas tran kick_msen_half when v(msen_kick)=vdd_level/2 rise=1",
-              "meas tran kick_at_release find v(xrow_kick.ml) at=kick_pre_half",
-              "meas tran kick_before_sense find v(xrow_kick.ml) at=2.45n",
-              "meas tran kick_at_sense find v(xrow_kick.ml) at=kick_msen_half",
+              "meas tran kick_at_release find v(xrow_kick.ml) at=$&kick_pre_half",
+              f"meas tran kick_before_sense find v(xrow_kick.ml) at={sense - MSEN_EDGE / 2:.4g}",
+              "meas tran kick_at_sense find v(xrow_kick.ml) at=$&kick_msen_half",
+              "let kick_window_ns = (kick_msen_half - kick_pre_half) * 1e9",
               "let kick_release_mv = (kick_at_release - kick_before_sense) * 1000",
               "let kick_sense_mv = (kick_before_sense - kick_at_sense) * 1000",
-              "let kick_level_v = kick_at_release",
-              'echo "kick_release_mv = $&kick_release_mv"', 'echo "kick_sense_mv = $&kick_sense_mv"',
-              'echo "kick_level_v = $&kick_level_v"']
+              "let kick_level_v = kick_at_release"]
+    lines += [f'echo "{name} = $&{name}"' for name in KICKS]
     for index, level in enumerate(LEAK_LEVELS):
         lines.append(f"meas tran leak_at{index} find i(vleak{index}) at={sample:.4g}")
         lines.append(f'echo "table leak {level} $&leak_at{index}"')
@@ -81,8 +95,8 @@ def block_deck(recovery):
     for level in CAP_LEVELS:
         lines += [f"alter vcap_fall dc={level}", f"alter vcap_match dc={level}",
                   f"ac lin 1 {CAP_FREQUENCY:.4g} {CAP_FREQUENCY:.4g}",
-                  f"let cap_fall_f = imag(i(vcap_fall)) / {2 * 3.141592653589793 * CAP_FREQUENCY:.10g}",
-                  f"let cap_match_f = imag(i(vcap_match)) / {2 * 3.141592653589793 * CAP_FREQUENCY:.10g}",
+                  f"let cap_fall_f = imag(i(vcap_fall)) / {2 * math.pi * CAP_FREQUENCY:.10g}",
+                  f"let cap_match_f = imag(i(vcap_match)) / {2 * math.pi * CAP_FREQUENCY:.10g}",
                   f'echo "table cap_fall {level} $&cap_fall_f"', f'echo "table cap_match {level} $&cap_match_f"']
     lines.append(".endc")
     return "\n".join(lines) + "\n"
@@ -125,11 +139,11 @@ def parse_tables(text):
 
 
 def line_parameters(tables, kicks):
-    """The model's line from the block tables (currents drawn from the line positive) and kicks (mV, V)."""
+    """The model's line from the block tables (currents drawn from the line positive) and the kick figures."""
     for name in ["pulldown", "leak", "cap_fall", "cap_match"]:
         if not tables.get(name):
             raise RuntimeError(f"the block run printed no {name} table")
-    release, sense, level = kicks
+    release_mv, sense_mv, level, window_ns = kicks
 
     # ngspice gives a source's current into its + node, which is minus the current the line draws
     def drawn(name):
@@ -138,9 +152,15 @@ def line_parameters(tables, kicks):
     def cap(name):
         return cam_model.Table([(volts, abs(farads)) for volts, farads in tables[name]], name)
 
-    return cam_model.LineParameters(pulldown=drawn("pulldown"), leak=drawn("leak"), cap_fall=cap("cap_fall"),
-                                    cap_match=cap("cap_match"), v_release=level, release_kick=release / 1000,
-                                    sense_kick=sense / 1000)
+    line = cam_model.LineParameters(pulldown=drawn("pulldown"), leak=drawn("leak"), cap_fall=cap("cap_fall"),
+                                    cap_match=cap("cap_match"), v_release=level, release_kick=0,
+                                    sense_kick=sense_mv / 1000)
+
+    # The row's drop before msen holds its own leakage, which the model adds again over the search window.
+    window = window_ns * 1e-9 - MSEN_EDGE / 2
+    leaked = level - cam_model.discharge(level, window, cam_model.matched_current(line, line.cells), line.cap_match)
+    line.release_kick = release_mv / 1000 - leaked
+    return line
 
 
 def figures_of(log_text, names, what):
@@ -176,12 +196,12 @@ def main():
                                  "the sense threshold run")
 
     # BLOCKS
-    # The compare nodes of matched cells are still recovering from the previous search, which released its
-    # search lines at the falling pre_n, so their leakage is taken at the middle of this evaluate window.
-    recovery = (pre_ns + sense_ns) / 2 - release_ns
-    if recovery <= 0:
-        raise RuntimeError(f"no recovery time before the search: {recovery} ns")
-    log = run_deck(runner, "model_blocks", block_deck(recovery * 1e-9))
+    # The block decks follow the search run's timeline from the falling pre_n, where the previous search
+    # released its search lines, because the matched compare nodes are still recovering from it.
+    delays = [(time - release_ns) * 1e-9 for time in (pre_ns, mismatch_ns, sense_ns)]
+    if min(delays) <= 0:
+        raise RuntimeError(f"search run timing out of order: {pre_ns}, {mismatch_ns}, {sense_ns} after {release_ns} ns")
+    log = run_deck(runner, "model_blocks", block_deck(delays))
     line = line_parameters(parse_tables(log), figures_of(log, KICKS, "the block run"))
 
     # MODEL

@@ -167,7 +167,8 @@ def cleared_array():
 
 
 def finish(lines):
-    return "\n".join(lines + [".endc", ".end", ""])
+    """Closes the control block. rusage gives the run's CPU time and time points for the review table."""
+    return "\n".join(lines + ["rusage all", ".endc", ".end", ""])
 
 
 def function_deck():

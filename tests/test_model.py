@@ -1,0 +1,116 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import cam_model  # noqa: E402
+
+NS = 1e-9
+FF = 1e-15
+UA = 1e-6
+
+
+def flat(value, name="flat"):
+    return cam_model.Table([(0.0, value), (2.0, value)], name)
+
+
+def line(pulldown=10 * UA, leak=0.0, cap=20 * FF, release=0.0, sense=0.0, v_release=1.8):
+    return cam_model.LineParameters(pulldown=flat(pulldown), leak=flat(leak), cap_fall=flat(cap), cap_match=flat(cap),
+                                    v_release=v_release, release_kick=release, sense_kick=sense)
+
+
+# TABLE
+
+def test_table_interpolates_and_holds_its_ends():
+    table = cam_model.Table([(1.0, 10.0), (0.0, 0.0), (2.0, 30.0)], "test")
+    assert table(0.5) == pytest.approx(5.0)
+    assert table(1.5) == pytest.approx(20.0)
+    assert table(-1.0) == 0.0
+    assert table(3.0) == 30.0
+
+
+@pytest.mark.parametrize("points", [[], [(1.0, 2.0)], [(1.0, 2.0), (1.0, 3.0)], [(0.0, 1.0), (1.0, math.nan)]])
+def test_table_refuses_bad_points(points):
+    with pytest.raises(cam_model.ModelError):
+        cam_model.Table(points, "bad")
+
+
+# DISCHARGE
+
+def test_constant_current_falls_linearly():
+    # 10 uA into 20 fF is 0.5 V/ns
+    for duration, expected in [(0.2 * NS, 1.7), (0.5 * NS, 1.55), (1.0 * NS, 1.3)]:
+        assert cam_model.discharge(1.8, duration, flat(10 * UA), flat(20 * FF)) == pytest.approx(expected, abs=1e-9)
+
+
+def test_twice_the_current_halves_the_time():
+    current = cam_model.Table([(0.8, 0.0), (1.8, 20 * UA)], "pulldown")
+    double = cam_model.Table([(0.8, 0.0), (1.8, 40 * UA)], "pulldown")
+    slow = cam_model.discharge(1.8, 1.0 * NS, current, flat(20 * FF))
+    fast = cam_model.discharge(1.8, 0.5 * NS, double, flat(20 * FF))
+    assert fast == pytest.approx(slow, abs=1e-6)
+    assert cam_model.discharge(1.8, 1.0 * NS, double, flat(20 * FF)) < slow - 0.05
+
+
+def test_discharge_follows_a_voltage_dependent_current():
+    # I = g (V - 0.8) decays exponentially toward 0.8 V with tau = C / g
+    conductance, cap = 20 * UA, 20 * FF
+    current = cam_model.Table([(0.8, 0.0), (1.8, conductance)], "pulldown")
+    volts = cam_model.discharge(1.8, 1.0 * NS, current, flat(cap))
+    assert volts == pytest.approx(0.8 + math.exp(-1.0 * NS * conductance / cap), abs=1e-6)
+
+
+def test_discharge_refuses_negative_time():
+    with pytest.raises(cam_model.ModelError):
+        cam_model.discharge(1.8, -1 * NS, flat(1 * UA), flat(20 * FF))
+
+
+# FALL, DROOP AND MARGIN
+
+def test_fall_counts_only_from_the_mismatch():
+    timing = cam_model.Timing(t_pre=15.0 * NS, t_mismatch=15.2 * NS, t_msen=15.6 * NS)
+    assert cam_model.fall(line(), timing) == pytest.approx(0.2, abs=1e-9)  # 0.5 V/ns for 0.4 ns
+    assert cam_model.droop(line(), timing) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_droop_adds_kicks_and_leakage():
+    timing = cam_model.Timing(t_pre=15.0 * NS, t_mismatch=15.2 * NS, t_msen=16.0 * NS)
+    matched = line(leak=1 * UA / 16, release=0.010, sense=0.030)
+    # 1 uA over 1 ns into 20 fF is 50 mV
+    assert cam_model.droop(matched, timing) == pytest.approx(0.010 + 0.030 + 0.050, abs=1e-9)
+
+
+def test_signs_and_ordering():
+    timing = cam_model.Timing(t_pre=15.0 * NS, t_mismatch=15.2 * NS, t_msen=16.0 * NS)
+    leaky = line(leak=0.5 * UA / 16)
+    fall, droop = cam_model.fall(leaky, timing), cam_model.droop(leaky, timing)
+    assert fall > droop > 0
+    assert cam_model.margin(leaky, timing) == pytest.approx(fall - droop)
+    assert cam_model.droop(line(leak=-0.5 * UA / 16), timing) < 0  # a line that gains charge rises
+
+
+def test_timing_out_of_order_fails():
+    with pytest.raises(cam_model.ModelError):
+        cam_model.fall(line(), cam_model.Timing(t_pre=15.0 * NS, t_mismatch=16.5 * NS, t_msen=16.0 * NS))
+
+
+# SENSE SIDES AND ERROR
+
+def test_sense_sides():
+    assert cam_model.sense_sides(300.0, 40.0, 120.0) == (180.0, 80.0)
+    assert cam_model.sense_sides(40.0, 300.0, 120.0) == (-80.0, -180.0)
+
+
+def test_error_pct_in_both_orders():
+    assert cam_model.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert cam_model.error_pct(100.0, 110.0) == pytest.approx(100 * 10 / 110)
+    assert cam_model.error_pct(90.0, 100.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model, reference", [(100.0, 0.0), (math.nan, 100.0), (100.0, math.inf)])
+def test_error_pct_refuses_bad_margins(model, reference):
+    with pytest.raises(cam_model.ModelError):
+        cam_model.error_pct(model, reference)
