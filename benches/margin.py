@@ -48,7 +48,7 @@ def search_deck(code, key=KEY, words=WORDS):
     bits = " ".join(f"vddp vddp" for _ in range(16))
     wordlines = " ".join("0" for _ in range(16))
     matches = " ".join(f"match{index}" for index in range(16))
-    lines += ["", "* ARRAY", f"xarray {pairs} {bits} {wordlines} pre_n msen clr 0 {matches} vdd vddp 0 cam_array"]
+    lines += ["", "* ARRAY", f"xarray vdd vddp 0 {pairs} {bits} {wordlines} pre_n msen clr 0 {matches} cam_array"]
     lines += [f"cload{index} match{index} 0 10f" for index in range(16)]
     for word, value in enumerate(words):
         for index in range(16):

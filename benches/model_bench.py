@@ -11,25 +11,25 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import margin  # noqa: E402
 from model import cam_model  # noqa: E402
 
-STANDARD_CELLS = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 PULLDOWN_SWEEP = (0.0, 2.1, 0.02)  # V_ML start, stop, step
 LEAK_LEVELS = [round(0.6 + 0.1 * index, 2) for index in range(16)]
 CAP_LEVELS = [round(0.6 + 0.1 * index, 2) for index in range(16)]
 CAP_FREQUENCY = 100e6
 TABLE = re.compile(r"^table (\w+) (\S+) (\S+)\s*$")
 TIMING = ["timing_pre_ns", "timing_mismatch_ns", "timing_msen_ns", "timing_release_ns"]
-KICKS = ["kick_release_mv", "kick_sense_mv", "kick_level_v", "kick_window_ns"]
+KICKS = ["kick_release_mv", "kick_level_v", "kick_window_ns"]
 RELEASE = 0.5e-9  # s, search lines of the previous search return high
 EDGE = 50e-12  # s, search line edges
 PRE_EDGE = 0.1e-9
 MSEN_EDGE = 0.3e-9
+SENSE_OFFSETS = [0.25, 0.5, 0.75]  # V below the supply where the sense kick is read
 
 
 def row(name, sl, slb, wl, pre_n, msen, match):
     """A cam_row instance with every cell storing 1 (bl high through wl), and the given search lines."""
     pairs = " ".join(f"{sl[index]} {slb[index]}" for index in range(16))
     bits = " ".join("vdd 0" for _ in range(16))
-    return f"{name} {pairs} {bits} {wl} {pre_n} {msen} 0 0 {match} vdd vdd 0 cam_row"
+    return f"{name} vdd vdd 0 {pairs} {bits} {wl} {pre_n} {msen} 0 0 {match} cam_row"
 
 
 def block_deck(timing):
@@ -67,7 +67,21 @@ def block_deck(timing):
               f"vmsen_src msen_src 0 pwl(0 0 {sense - MSEN_EDGE / 2:.4g} 0 {sense + MSEN_EDGE / 2:.4g} {{vdd}})",
               "rmsen msen_src msen_kick 100",
               row("xrow_kick", ["sl_kick"] * 16, ["slb_kick"] * 16, "vdd", "pre_kick", "msen_kick", "match_kick"),
-              "cload_kick match_kick 0 10f"]
+              "cload_kick match_kick 0 10f", "",
+              "* SENSE KICK BELOW THE PRECHARGE LEVEL",
+              "* These rows are released early, and a kit PMOS switch pulls each floating line down to its level. The",
+              "* switch opens 0.5 ns before msen, so its own kick has settled when the sense kick is read.",
+              f"vpre_low_src pre_low_src 0 pwl(0 0 {RELEASE + 0.5e-9:.4g} 0 {RELEASE + 0.6e-9:.4g} {{vdd}})",
+              "rpre_low pre_low_src pre_low 100",
+              f"vsw_src sw_src 0 pwl(0 {{vdd}} {RELEASE + 0.7e-9:.4g} {{vdd}} {RELEASE + 0.8e-9:.4g} 0 "
+              f"{sense - 0.6e-9:.4g} 0 {sense - 0.5e-9:.4g} {{vdd}})",
+              "rsw sw_src sw 1k"]
+    for index, offset in enumerate(SENSE_OFFSETS):
+        lines += [row(f"xrow_low{index}", ["vdd"] * 16, ["0"] * 16, "vdd", "pre_low", "msen_kick", f"match_low{index}"),
+                  f"cload_low{index} match_low{index} 0 10f",
+                  f"xsw{index} xrow_low{index}.ml sw inj{index} vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 "
+                  "ad=0.122 as=0.122 pd=1.42 ps=1.42",
+                  f"rinj{index} inj{index} force{index} 2k", f"vforce{index} force{index} 0 {{vdd-{offset}}}"]
 
     start, stop, step = PULLDOWN_SWEEP
     lines += ["", ".control", "save all",
@@ -83,6 +97,12 @@ def block_deck(timing):
               "let kick_sense_mv = (kick_before_sense - kick_at_sense) * 1000",
               "let kick_level_v = kick_at_release"]
     lines += [f'echo "{name} = $&{name}"' for name in KICKS]
+    lines += ['echo "table sense_kick $&kick_before_sense $&kick_sense_mv"']
+    for index in range(len(SENSE_OFFSETS)):
+        lines += [f"meas tran low_before{index} find v(xrow_low{index}.ml) at={sense - MSEN_EDGE / 2:.4g}",
+                  f"meas tran low_at{index} find v(xrow_low{index}.ml) at=$&kick_msen_half",
+                  f"let low_kick{index} = (low_before{index} - low_at{index}) * 1000",
+                  f'echo "table sense_kick $&low_before{index} $&low_kick{index}"']
     for index, level in enumerate(LEAK_LEVELS):
         lines.append(f"meas tran leak_at{index} find i(vleak{index}) at={sample:.4g}")
         lines.append(f'echo "table leak {level} $&leak_at{index}"')
@@ -117,13 +137,6 @@ def with_timing(deck):
     return head + "\n".join(extra) + "\n" + found + tail
 
 
-def standard_cells(netlist):
-    """An include of the kit's standard cells when the netlist has none, as the search deck's buffers need them."""
-    if re.search(r"(?im)^\.subckt sky130_fd_sc_hd__buf_2\b", Path(netlist).read_text()):
-        return ""
-    return f".include {STANDARD_CELLS}\n"
-
-
 def parse_tables(text):
     """{name: [(V, value), ...]} from the lines 'table NAME V VALUE'. A garbled number raises."""
     tables = {}
@@ -140,10 +153,10 @@ def parse_tables(text):
 
 def line_parameters(tables, kicks):
     """The model's line from the block tables (currents drawn from the line positive) and the kick figures."""
-    for name in ["pulldown", "leak", "cap_fall", "cap_match"]:
+    for name in ["pulldown", "leak", "cap_fall", "cap_match", "sense_kick"]:
         if not tables.get(name):
             raise RuntimeError(f"the block run printed no {name} table")
-    release_mv, sense_mv, level, window_ns = kicks
+    release_mv, level, window_ns = kicks
 
     # ngspice gives a source's current into its + node, which is minus the current the line draws
     def drawn(name):
@@ -152,9 +165,9 @@ def line_parameters(tables, kicks):
     def cap(name):
         return cam_model.Table([(volts, abs(farads)) for volts, farads in tables[name]], name)
 
+    sense_kick = cam_model.Table([(volts, kick / 1000) for volts, kick in tables["sense_kick"]], "sense_kick")
     line = cam_model.LineParameters(pulldown=drawn("pulldown"), leak=drawn("leak"), cap_fall=cap("cap_fall"),
-                                    cap_match=cap("cap_match"), v_release=level, release_kick=0,
-                                    sense_kick=sense_mv / 1000)
+                                    cap_match=cap("cap_match"), v_release=level, release_kick=0, sense_kick=sense_kick)
 
     # The row's drop before msen holds its own leakage, which the model adds again over the search window.
     window = window_ns * 1e-9 - MSEN_EDGE / 2
@@ -167,7 +180,7 @@ def figures_of(log_text, names, what):
     """The named figures of an ngspice log; a missing or non-finite one raises."""
     values = margin.need(margin.parse_figures(log_text), names, what)
     for name, value in zip(names, values):
-        if value != value or value in (float("inf"), float("-inf")):
+        if not math.isfinite(value):
             raise RuntimeError(f"{what} printed {name} = {value}")
     return values
 
@@ -187,8 +200,7 @@ def main():
     runner = margin.Runner(folder, header, netlist)
 
     # TRANSISTORS
-    search = standard_cells(netlist) + with_timing(margin.search_deck(margin.MID_CODE))
-    log = run_deck(runner, "model_search", search)
+    log = run_deck(runner, "model_search", with_timing(margin.search_deck(margin.MID_CODE)))
     fall_mv, droop_mv, msen_ns = figures_of(log, ["f_mv", "d_mv", "msen_ns"], "the search run")
     pre_ns, mismatch_ns, sense_ns, release_ns = figures_of(log, TIMING, "the search run")
     timing = cam_model.Timing(t_pre=pre_ns * 1e-9, t_mismatch=mismatch_ns * 1e-9, t_msen=sense_ns * 1e-9)
@@ -227,13 +239,13 @@ def main():
     print(f"pulldown_ua = {line.pulldown(vdd) * 1e6:.3f}")
     print(f"leak_na = {line.leak(vdd) * 1e9:.3f}")
     print(f"release_kick_mv = {line.release_kick * 1000:.2f}")
-    print(f"sense_kick_mv = {line.sense_kick * 1000:.2f}")
+    print(f"sense_kick_mv = {line.sense_kick(vdd) * 1000:.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, cam_model.ModelError) as error:
+    except (RuntimeError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

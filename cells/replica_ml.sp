@@ -1,11 +1,12 @@
 .subckt replica_ml rsl pre_n det_en trim0 trim1 trim2 msen VDD VDDP VSS
 
 * REPLICA MATCH LINE
-* 16 cells stored as ones through word lines held high. The far cell compares against the replica search line,
-* which falls on every search, and the other 15 against lines held high, so the line is loaded as a word with
-* exactly one mismatch at its far end whatever the key.
+* 16 cells stored as ones through word lines held high, loaded as a word. The far cell and its neighbour compare
+* against the replica search line, which falls on every search, and the other 14 against lines held high. Two
+* pulldowns bring the line to the detector's trip while a one-mismatch word has fallen about half as far, and the
+* trim load sets the rest, whatever the key.
 xfar rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr1  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
+xr1  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr2  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xr3  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xr4  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
@@ -24,7 +25,7 @@ xpre rml pre_n VDDP ml_precharge
 crml rml VSS 9f  $ match line wire estimate, as a word's
 
 * REPLICA SEARCH LINE LOAD
-* The other 15 cells of a column, with their match lines at ground so they only load the line.
+* The other 14 cells of a column, with their match lines at ground so they only load the line.
 xl1  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl2  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl3  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
@@ -39,7 +40,6 @@ xl11 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl12 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl13 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl14 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xl15 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 crsl rsl VSS 14f  $ search line wire estimate, as a column's
 
 * TRIM LOAD
@@ -65,26 +65,45 @@ xu2d VSS c2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 
 
 * DETECTOR
 * A static inverter can't trip near the top of a line whose floor is |Vtp| above ground. The replica line instead
-* drives an NMOS against a mirrored reference NMOS of 0.95 times its width, gated by det_en, so the trip sits a
-* few hundred mV below VDDP and follows VDDP - Vtn as the sense amplifier's threshold does.
-xref  pbias det_en VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18  $ reference, 0.95 of the input
-xpdio pbias pbias  VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ short, so the mirror settles in 0.1 ns
-xpld  det   pbias  VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xdin  det   rml    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ long, for matching with the reference
-* det is held low between searches, so a replica line still low on wake can't fire msen.
-xden_n det_en_n det_en VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xden_p det_en_n det_en VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdrst det det_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* drives an NMOS against a mirrored reference NMOS of 0.95 times its width, so the trip sits a few hundred mV below
+* VDDP and follows VDDP - Vtn as the sense amplifier's threshold does. The stage is enabled by det_en and cut off
+* once msen has latched, which keeps its current to the first part of evaluate.
+xref  pbias det_on VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.76 ps=3.76  $ reference, 0.95 of the input
+xpdio pbias pbias  VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ short, so the mirror settles in 0.1 ns
+xpld  det   pbias  VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdin  det   rml    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ long, for matching with the reference
+xdrst det   det_off VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ held low when off
+
+* ENABLE
+* det_on = det_en and not msen_q; det_off is its complement.
+xden_n  det_en_n det_en VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xden_p  det_en_n det_en VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xon_n1  det_on det_en_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xon_n2  det_on msen_q   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xon_p1  on_a   det_en_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=3.1 ps=1.56
+xon_p2  det_on msen_q   on_a VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.37 pd=1.56 ps=3.1
+xoff_n  det_off det_on  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_p  det_off det_on  VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* SENSE ENABLE LATCH
+* msen_q = nand(trip_n, hold_n) and hold_n = nand(msen_q, det_en): set when the detector trips, held until det_en
+* falls at the end of evaluate.
+xm1_n trip_n det VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1_p trip_n det VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1  $ trips above the detector's 0.8 V low level at ff
+xq_p1 msen_q trip_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xq_p2 msen_q hold_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xq_n1 msen_q trip_n q_a  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
+xq_n2 q_a    hold_n VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
+xh_p1 hold_n msen_q VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh_p2 hold_n det_en VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh_n1 hold_n msen_q h_a  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
+xh_n2 h_a    det_en VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
 
 * SENSE ENABLE DRIVER
-* msen feeds 16 sense amplifiers along the array edge, about 70 fF with its wire.
-xm1_n m1 det VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm1_p m1 det VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1  $ trips above the detector's 0.8 V low level at ff
-xm2_n m2 m1 VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xm2_p m2 m1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xm3_n m3 m2 VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.3 as=0.58 pd=2.6 ps=4.6
-xm3_p m3 m2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.16 pd=4.6 ps=8.6
-xm4_n msen m3 VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.16 pd=4.6 ps=8.6
-xm4_p msen m3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=9.2 ps=12.3
+* msen feeds 16 sense amplifier tails along the array edge, about 150 fF with its wire.
+xm3_n m3 msen_q VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xm3_p m3 msen_q VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xm4_n msen m3 VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.9 as=1.2 pd=7.8 ps=10.4  $ fanout 4 into 150 fF
+xm4_p msen m3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.8 as=2.4 pd=13.8 ps=18.4
 
 .ends replica_ml

@@ -42,8 +42,8 @@ class LineParameters:
     cap_fall: Table  # F against V_ML, one cell mismatched
     cap_match: Table  # F against V_ML, every cell matched
     v_release: float  # V, line level at the pre_n mid point
-    release_kick: float  # V, drop from the pre_n mid point to the start of evaluate (negative when the line rises)
-    sense_kick: float  # V, drop from just before msen to the msen mid point
+    release_kick: float  # V, drop from the pre_n mid point to just before msen less leakage (negative: rises)
+    sense_kick: Table  # V against V_ML, drop from just before msen to the msen mid point
     cells: int = 16
 
 
@@ -96,7 +96,7 @@ def droop(line, timing):
     timing.check()
     start = line.v_release - line.release_kick
     volts = discharge(start, timing.t_msen - timing.t_pre, matched_current(line, line.cells), line.cap_match)
-    return line.v_release - (volts - line.sense_kick)
+    return line.v_release - (volts - line.sense_kick(volts))
 
 
 def fall(line, timing):
@@ -105,7 +105,7 @@ def fall(line, timing):
     start = line.v_release - line.release_kick
     volts = discharge(start, timing.t_mismatch - timing.t_pre, matched_current(line, line.cells), line.cap_fall)
     volts = discharge(volts, timing.t_msen - timing.t_mismatch, mismatched_current(line), line.cap_fall)
-    return line.v_release - (volts - line.sense_kick)
+    return line.v_release - (volts - line.sense_kick(volts))
 
 
 def margin(line, timing):

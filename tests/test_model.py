@@ -19,7 +19,7 @@ def flat(value, name="flat"):
 
 def line(pulldown=10 * UA, leak=0.0, cap=20 * FF, release=0.0, sense=0.0, v_release=1.8):
     return cam_model.LineParameters(pulldown=flat(pulldown), leak=flat(leak), cap_fall=flat(cap), cap_match=flat(cap),
-                                    v_release=v_release, release_kick=release, sense_kick=sense)
+                                    v_release=v_release, release_kick=release, sense_kick=flat(sense))
 
 
 # TABLE
@@ -90,6 +90,15 @@ def test_signs_and_ordering():
     assert fall > droop > 0
     assert cam_model.margin(leaky, timing) == pytest.approx(fall - droop)
     assert cam_model.droop(line(leak=-0.5 * UA / 16), timing) < 0  # a line that gains charge rises
+
+
+def test_sense_kick_is_read_at_the_line_level():
+    timing = cam_model.Timing(t_pre=15.0 * NS, t_mismatch=15.2 * NS, t_msen=15.6 * NS)
+    kicked = line()
+    kicked.sense_kick = cam_model.Table([(1.0, 0.010), (1.8, 0.050)], "sense_kick")
+    # the mismatched line is at 1.6 V before msen and takes 40 mV, the matched line stays at 1.8 V and takes 50 mV
+    assert cam_model.fall(kicked, timing) == pytest.approx(0.2 + 0.040, abs=1e-9)
+    assert cam_model.droop(kicked, timing) == pytest.approx(0.050, abs=1e-9)
 
 
 def test_timing_out_of_order_fails():

@@ -41,13 +41,14 @@ def test_garbled_figure_fails(value):
 
 def test_block_tables():
     tables = model_bench.parse_tables(blocks_log())
-    assert sorted(tables) == ["cap_fall", "cap_match", "leak", "pulldown"]
+    assert sorted(tables) == ["cap_fall", "cap_match", "leak", "pulldown", "sense_kick"]
     assert tables["pulldown"][7] == (1.8, -1.88156e-05)
     line = model_bench.line_parameters(tables, model_bench.figures_of(blocks_log(), model_bench.KICKS, "blocks"))
     assert line.pulldown(1.8) == pytest.approx(18.8156e-6)  # drawn from the line, so positive
     assert line.cap_fall(1.8) == pytest.approx(16.7828e-15)
     assert line.leak(1.8) == pytest.approx(-0.520028e-9)
-    assert line.sense_kick == pytest.approx(0.020963)
+    assert line.sense_kick(1.84219) == pytest.approx(0.023112)
+    assert line.sense_kick(1.3133) == pytest.approx(0.018912)
     assert line.v_release == pytest.approx(1.82811)
 
 
@@ -56,7 +57,7 @@ def test_garbled_table_fails():
         model_bench.parse_tables(blocks_log().replace("table leak 1.8 5.20028E-10", "table leak 1.8 5.2OO28E-10"))
 
 
-@pytest.mark.parametrize("name", ["pulldown", "leak", "cap_fall", "cap_match"])
+@pytest.mark.parametrize("name", ["pulldown", "leak", "cap_fall", "cap_match", "sense_kick"])
 def test_empty_table_fails(name):
     text = "\n".join(line for line in blocks_log().splitlines() if not line.startswith(f"table {name} "))
     kicks = model_bench.figures_of(text, model_bench.KICKS, "blocks")
@@ -103,14 +104,6 @@ def test_timing_goes_before_endc():
 def test_deck_without_control_fails():
     with pytest.raises(RuntimeError):
         model_bench.with_timing("tran 20p 20n\n")
-
-
-def test_standard_cells_only_when_missing(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cam_cell ml wl bl blb sl slb VDD VSS\n.ends\n")
-    assert model_bench.standard_cells(netlist).startswith(".include ")
-    netlist.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
-    assert model_bench.standard_cells(netlist) == ""
 
 
 def test_block_deck_follows_the_timeline():

@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import make_benches as benches  # noqa: E402
+
+
+def mismatches(a, b):
+    return bin((a ^ b) & 0xFFFF).count("1")
+
+
+def test_function_pattern_covers_zero_one_and_sixteen_mismatches():
+    words = benches.stored_words()
+    keys = benches.function_keys(words)
+    assert len(keys) == 26
+    counts = {mismatches(word, key) for key in keys for word in words}
+    assert {0, 1, 16} <= counts
+
+
+def test_function_pattern_places_a_single_mismatch_in_every_bit():
+    words = benches.stored_words()
+    bits = set()
+    for key in benches.function_keys(words):
+        for word in words:
+            if mismatches(word, key) == 1:
+                bits.add(((word ^ key) & 0xFFFF).bit_length() - 1)
+    assert bits == set(range(16))
+
+
+def test_far_keys_miss_words_far_from_the_drivers():
+    words = benches.stored_words()
+    for bit, key in zip(range(8, 16), benches.function_keys(words)[18:]):
+        assert mismatches(words[bit], key) == 1
+        assert benches.match_vector(words, key) == 0
+
+
+def test_match_vector_marks_only_equal_words():
+    assert benches.match_vector([1, 2, 3, 2], 2) == 0b1010
+    assert benches.match_vector([1, 2, 3, 2], 7) == 0
+
+
+def test_function_fits_in_44_cycles():
+    deck = benches.function_deck()
+    stop = float(deck.split(".tran 0.1n ")[1].split("n")[0])
+    assert stop <= 44 * benches.PERIOD + benches.FIRST_EDGE
+
+
+def test_pwl_moves_only_on_a_change():
+    text = benches.pwl([(0.0, 0), (6.0, 1), (16.0, 1), (26.0, 0)])
+    assert text == "pwl(0 {vdd*0} 6.000n {vdd*0} 6.100n {vdd*1} 26.000n {vdd*1} 26.100n {vdd*0})"
+
+
+def test_input_waves_move_after_the_previous_edge():
+    commands = [benches.Command(), benches.Command(se=1, key=0x8001)]
+    waves = benches.input_waves(commands)
+    change = benches.edge(0) + benches.CHANGE
+    assert waves["se"] == [(0.0, 0), (change, 1)]
+    assert waves["key15"] == [(0.0, 0), (change, 1)]
+    assert waves["key1"] == [(0.0, 0), (change, 0)]
+
+
+def test_input_waves_at_setup_move_ahead_of_the_edge():
+    commands = [benches.Command(), benches.Command(se=1)]
+    waves = benches.input_waves(commands, setup=0.5)
+    assert waves["se"][1] == (benches.edge(1) - 0.5, 1)
+
+
+def test_vector_checks_compare_every_bit():
+    lines = benches.vector_checks([(10.0, 0b101)])
+    wrong = next(line for line in lines if line.startswith("let wrong"))
+    assert "abs((s0_0 gt half) - 1)" in wrong
+    assert "abs((s0_1 gt half) - 0)" in wrong
+    assert wrong.count("abs(") == 16
+
+
+def test_unknown_deck_name_fails():
+    with pytest.raises(KeyError):
+        benches.main(["nodeck"])
