@@ -28,7 +28,9 @@ def bit(value, index):
 
 def search_deck(code, key=KEY, words=WORDS):
     """The array, its search-line drivers, the replica and the phase generator through two searches: the inverted
-    key, so every compare node is recovering, then the key. Prints f, d and the two decisions."""
+    key, so every compare node is recovering, then the key. Prints f and d where msen starts to rise (a tenth of the
+    supply, before the sense amplifiers kick the lines), both below VDDP as the sense bench reads its threshold, and
+    the decisions."""
     lines = ["* SUPPLIES", "vdd_macro vdd 0 {vdd}", "vdd_periphery vddp 0 {vdd}", "vdd_buffers vbuf 0 {vdd}", "",
              "* CLOCK AND COMMAND", "* gclk rises at 5 and 15 ns; se is held high, we and clamp low.",
              "vclk gclk_src 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 4.9n 10n)",
@@ -56,16 +58,16 @@ def search_deck(code, key=KEY, words=WORDS):
             lines.append(f".ic v({cell}.d)={{vdd*{bit(value, index)}}} v({cell}.db)={{vdd*{1 - bit(value, index)}}}")
     lines += ["", ".control", "tran 20p 20n",
               "meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
-              "meas tran t_pre when v(pre_n)=half rise=2",
               "meas tran t_msen when v(msen)=half rise=2",
-              "meas tran f_top find v(xarray.xword0.ml) at=$&t_pre",
-              "meas tran d_top find v(xarray.xword1.ml) at=$&t_pre",
-              "let t_sense = t_msen",
+              "let start_level = vdd_level / 10",
+              "meas tran t_start when v(msen)=start_level rise=2",
+              "let t_sense = t_start",
               "meas tran f_low find v(xarray.xword0.ml) at=$&t_sense",
               "meas tran d_low find v(xarray.xword1.ml) at=$&t_sense",
               "meas tran miss_out find v(match0) at=19.5n",
               "meas tran hit_out find v(match1) at=19.5n",
-              "let f_mv = (f_top - f_low) * 1000", "let d_mv = (d_top - d_low) * 1000",
+              "meas tran vddp_level find v(vddp) at=$&t_sense",
+              "let f_mv = (vddp_level - f_low) * 1000", "let d_mv = (vddp_level - d_low) * 1000",
               "let msen_ns = (t_msen - 15n) * 1e9",
               "let miss_read = miss_out lt half", "let hit_read = hit_out gt half",
               'echo "f_mv = $&f_mv"', 'echo "d_mv = $&d_mv"', 'echo "msen_ns = $&msen_ns"',

@@ -1,14 +1,14 @@
 .subckt replica_ml rsl pre_n det_en trim0 trim1 trim2 msen VDD VDDP VSS
 
 * REPLICA MATCH LINE
-* 16 cells stored as ones through word lines held high, loaded as a word. The far cell and its neighbour compare
-* against the replica search line, which falls on every search, and the other 14 against lines held high. Two
-* pulldowns bring the line to the detector's trip while a one-mismatch word has fallen about half as far, and the
-* trim load sets the rest, whatever the key.
+* 16 cells stored as ones through word lines held high, loaded as a word. The far cell and its three neighbours
+* compare against the replica search line, which falls on every search, and the other 12 against lines held high.
+* Four pulldowns bring the line to the detector's trip while a one-mismatch word has fallen a quarter as far, which
+* leaves the detector and the sense enable driver their time, and the trim load sets the rest, whatever the key.
 xfar rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr1  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr2  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
-xr3  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
+xr2  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xr3  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr4  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xr5  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xr6  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
@@ -25,7 +25,7 @@ xpre rml pre_n VDDP ml_precharge
 crml rml VSS 9f  $ match line wire estimate, as a word's
 
 * REPLICA SEARCH LINE LOAD
-* The other 14 cells of a column, with their match lines at ground so they only load the line.
+* The other 12 cells of a column, with their match lines at ground so they only load the line.
 xl1  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl2  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl3  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
@@ -38,8 +38,6 @@ xl9  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl10 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl11 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl12 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xl13 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xl14 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 crsl rsl VSS 14f  $ search line wire estimate, as a column's
 
 * TRIM LOAD
@@ -65,13 +63,13 @@ xu2d VSS c2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 
 
 * DETECTOR
 * A static inverter can't trip near the top of a line whose floor is |Vtp| above ground. The replica line instead
-* drives an NMOS against a mirrored reference NMOS of 0.95 times its width, so the trip sits a few hundred mV below
+* drives an NMOS against a mirrored reference NMOS of 0.98 times its width, so the trip sits a few hundred mV below
 * VDDP and follows VDDP - Vtn as the sense amplifier's threshold does. The stage is enabled by det_en and cut off
 * once msen has latched, which keeps its current to the first part of evaluate.
-xref  pbias det_on VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.76 ps=3.76  $ reference, 0.95 of the input
-xpdio pbias pbias  VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ short, so the mirror settles in 0.1 ns
-xpld  det   pbias  VDDP VDDP sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdin  det   rml    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ long, for matching with the reference
+xref  pbias det_on VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.82 l=1 ad=0.24 as=0.24 pd=2.22 ps=2.22  $ reference, 0.98 of the input
+xpdio pbias pbias  VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ short, so the mirror settles in 0.1 ns
+xpld  det   pbias  VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xdin  det   rml    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ long for matching, small so it hardly loads the line
 xdrst det   det_off VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ held low when off
 
 * ENABLE
@@ -90,10 +88,10 @@ xoff_p  det_off det_on  VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 
 * falls at the end of evaluate.
 xm1_n trip_n det VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm1_p trip_n det VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1  $ trips above the detector's 0.8 V low level at ff
-xq_p1 msen_q trip_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xq_p1 msen_q trip_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xq_p2 msen_q hold_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xq_n1 msen_q trip_n q_a  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
-xq_n2 q_a    hold_n VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
+xq_n1 msen_q trip_n q_a  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=2.0
+xq_n2 q_a    hold_n VSS  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.49 pd=2.0 ps=3.94
 xh_p1 hold_n msen_q VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xh_p2 hold_n det_en VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xh_n1 hold_n msen_q h_a  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
