@@ -35,17 +35,17 @@ xrs_tail tail  msen VDDP   VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as
 * hit_n sets q and miss_n resets it. keep low (clr or clamp) forces qb high, which is match = 0.
 * hit_n and miss_n drive the NMOS next to VSS, whose channel is formed whenever the gate is high. Placed
 * higher in the stack, their gate load would follow the stored state and give the threshold hysteresis.
-xq_p1  q   hit_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ same input load as miss_n sees
+xq_p1  q   hit_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ same input load as miss_n sees
 xq_p2  q   qb    VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xq_n1  q   qb    q1   VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3   $ two in series
-xq_n2  q1  hit_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=3.3  ps=3.58
+xq_n1  q   qb    q1   VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3   $ two in series
+xq_n2  q1  hit_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.375 as=0.725 pd=5.3  ps=5.58
 
-xqb_p1 qb  miss_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xqb_p1 qb  miss_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ the falling match edge
 xqb_p2 qb  q      VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holding only
 xqb_p3 qb  keep   VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xqb_n1 qb  q      qb1  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.225 pd=3.58 ps=3.3   $ three in series
-xqb_n2 qb1 keep   qb2  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.225 as=0.225 pd=3.3  ps=3.3
-xqb_n3 qb2 miss_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.225 as=0.435 pd=3.3  ps=3.58
+xqb_n1 qb  q      qb1  VSS  sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.375 pd=5.58 ps=5.3   $ three in series, the rising match edge
+xqb_n2 qb1 keep   qb2  VSS  sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.375 as=0.375 pd=5.3  ps=5.3
+xqb_n3 qb2 miss_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.375 as=0.725 pd=5.3  ps=5.58
 
 * CLEAR AND CLAMP
 xk_p1 keep1 clr   VDDP  VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14  $ two in series
@@ -54,8 +54,8 @@ xk_n1 keep  clr   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xk_n2 keep  clamp VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT
-xo_p   match qb    VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ 10 fF, msen to match 0.45 to 0.54 ns at ss
-xo_n   match qb    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xo_p   match qb    VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 10 fF and the pin's wire
+xo_n   match qb    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xclamp match clamp VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holds match low while VDDP is off
 
 .ends match_sa

@@ -14,7 +14,7 @@ FIRST_EDGE = 5.0  # ns; clk is low from 0 to 5 ns
 EDGE = 0.1  # ns, source edges into the input buffers
 CHANGE = 1.0  # ns after an edge, where the next command's inputs move (well past the 0.3 ns hold)
 PATTERN_A = 0x5A3C
-DEFAULT_TRIM = 3
+DEFAULT_TRIM = 2  # the code that the trim rule picks at tt (margin bench)
 # The reset synchroniser releases half a cycle after the first edge and the sequencer wakes on the second, so the
 # first command is taken on the third edge.
 FIRST_COMMAND = 2

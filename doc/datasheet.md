@@ -1,0 +1,57 @@
+# cam16x16 datasheet
+
+cam16x16 holds 16 words of 16 bits and compares a key with all of them in one cycle. It runs from one 1.8 V supply
+(1.62 to 1.98 V) at -40 to 85 C on SKY130, with a 100 MHz clock.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | one supply, always on; feeds the array, the sequencer and the header of the periphery supply |
+| clk | in | 100 MHz, 50% duty; may keep running in sleep |
+| rst_n | in | asynchronous reset, active low; released inside on the next rising and falling edges |
+| sleep | in | high requests sleep, low requests wake |
+| se, key[15:0] | in | search request and key |
+| we, addr[3:0], wdata[15:0] | in | write request, address and data |
+| trim[2:0] | in | replica trim code, static |
+| match[15:0] | out | bit w high when word w equals the key; low in sleep |
+| ready | out | high when a command at the next rising edge will be executed |
+
+## Operation
+
+A command is taken at the rising edge of clk. The clock-high half is the evaluate phase and the clock-low half
+restores the lines.
+
+- Search (se high, we low): match is valid a search delay after the edge and holds until the next search. A write
+  leaves match as it was.
+- Write (we high): the word at addr takes wdata during the high half of the cycle.
+- Write and search together: the write is executed and match is cleared to all zeros.
+- Sleep: a command that comes with sleep is executed first. At the next edge with sleep high and no command the
+  macro clamps its lines at the falling edge, turns the periphery supply off and stops its internal clock. ready is
+  low in sleep and commands are ignored.
+- Wake: sleep low restarts the internal clock at the next edge (E0), which turns the periphery supply on. ready is
+  high from E0, so a search at the following edge is executed.
+- Reset: rst_n low puts the macro in sleep. After rst_n rises with sleep low, the first command is taken at the
+  third rising edge.
+
+## Timing
+
+| Parameter | Value |
+|---|---|
+| clock period | 10 ns |
+| setup of se, we, key, addr, wdata to the rising edge | 0.5 ns |
+| setup of sleep to the rising edge | 1.0 ns (the clock gate's latch) |
+| hold of every input after the rising edge | 0.3 ns |
+| output load | 10 fF |
+
+## Trim
+
+The trim code sets a load on the replica match line and so the time at which the sense amplifiers fire. It is
+chosen once per part at 25 C and 1.8 V from match results alone. Store a word, and a second word that differs from
+it only in bit 0, the end of the match line farthest from the sense amplifier. Search for the first word with each
+code from 0 upwards. The lowest code at which the first word matches and the second does not, plus two codes, is the
+code to use, up to 7. The margin bench picks its code by this rule.
+
+## Electrical figures
+
+FIGURES_TABLE
