@@ -58,6 +58,7 @@ def search_deck(code, key=KEY, words=WORDS):
             lines.append(f".ic v({cell}.d)={{vdd*{bit(value, index)}}} v({cell}.db)={{vdd*{1 - bit(value, index)}}}")
     lines += ["", ".control", "tran 20p 20n",
               "meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
+              "meas tran t_pre when v(pre_n)=half rise=2",
               "meas tran t_msen when v(msen)=half rise=2",
               "let start_level = vdd_level / 10",
               "meas tran t_start when v(msen)=start_level rise=2",

@@ -24,6 +24,7 @@ module cam_seq (
   logic       reset_n;      // internal reset, released on the falling edge that follows
   logic       gate_enable;
   logic       go_to_sleep;
+  logic       sleep_late;   // sleep for the state register, behind a hold delay
 
   // CLOCK GATE
   // The sleep pin reaches the gate latch without a register, so a low sleep opens the gate while clk
@@ -55,7 +56,16 @@ module cam_seq (
     else        reset_n <= reset_first;
 
   // STATE
-  assign go_to_sleep = sleep && !se && !we;
+  // The state register is clocked by gclk, which reaches it about 0.6 ns after clk at the slow corner, while the
+  // pins hold for only 0.3 ns. sleep has one gate to the register, so it goes through a delay cell there. The clock
+  // gate takes sleep directly.
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlygate4sd3_1 sleep_hold (.A(sleep), .X(sleep_late));
+`else
+  assign sleep_late = sleep;
+`endif
+
+  assign go_to_sleep = sleep_late && !se && !we;
 
   always_ff @(posedge gclk or negedge reset_n)
     if (!reset_n) state <= SLEEP;

@@ -303,10 +303,12 @@ def retention_deck():
     lines += ["", "* ARRAY AND PERIPHERY SUPPLY", *array_ic(words), ".ic v(xdut.vddp)={vddp_start}", "", ".control", "run",
               "meas tran vdd_level find v(vdd) at=1n",
               f"meas tran charge_low integ i(vdd_macro) from={start:.3f}n to={stop:.3f}n",
+              f"let current_low_ua = -charge_low / {20 * PERIOD}e-9 * 1e6",
+              "* The second run makes a new plot, so the first figure is read back through its plot name.",
               "alterparam vddp_start=0.9", "reset", "run",
               f"meas tran charge_mid integ i(vdd_macro) from={start:.3f}n to={stop:.3f}n",
-              f"let current_low_ua = -charge_low / {20 * PERIOD}e-9 * 1e6",
               f"let current_mid_ua = -charge_mid / {20 * PERIOD}e-9 * 1e6",
+              "let current_low_ua = tran1.current_low_ua",
               "let current_ua = max(current_low_ua, current_mid_ua)",
               'echo "current_low_ua = $&current_low_ua"', 'echo "current_mid_ua = $&current_mid_ua"',
               'echo "current_ua = $&current_ua"']
