@@ -1,7 +1,5 @@
 * cam16x16 matched-cell guard: one cell, pulldown threshold against its source-gate voltage on a match
 
-.param vdd=1.8
-.param ithr_per_square=100n
 
 * CELL
 * The word line is held high with bl low, so d = 0 and the compare node follows slb through the pass device.

@@ -65,6 +65,14 @@ def search_deck(code, key=KEY, words=WORDS):
               "let t_sense = t_start",
               "meas tran f_low find v(xarray.xword0.ml) at=$&t_sense",
               "meas tran d_low find v(xarray.xword1.ml) at=$&t_sense",
+              "let fall_level = vdd_level - 0.25",
+              "meas tran t_fall when v(xarray.xword0.ml)=fall_level fall=2",
+              "meas tran t_rsl when v(rsl)=half fall=2",
+              "let fall_ns = (t_fall - t_rsl) * 1e9",
+              *[f"meas tran x{index}_sense find v(xarray.xword1.xbit{index}.x) at=$&t_sense" for index in range(16)],
+              "let x_low = x0_sense",
+              *[f"let x_low = min(x_low, x{index}_sense)" for index in range(1, 16)],
+              "let vsg_mv = (d_low - x_low) * 1000",
               "meas tran miss_out find v(match0) at=19.5n",
               "meas tran hit_out find v(match1) at=19.5n",
               "meas tran vddp_level find v(vddp) at=$&t_sense",
@@ -72,7 +80,8 @@ def search_deck(code, key=KEY, words=WORDS):
               "let msen_ns = (t_msen - 15n) * 1e9",
               "let miss_read = miss_out lt half", "let hit_read = hit_out gt half",
               'echo "f_mv = $&f_mv"', 'echo "d_mv = $&d_mv"', 'echo "msen_ns = $&msen_ns"',
-              'echo "miss_read = $&miss_read"', 'echo "hit_read = $&hit_read"', ".endc"]
+              'echo "miss_read = $&miss_read"', 'echo "hit_read = $&hit_read"', 'echo "fall_ns = $&fall_ns"',
+              'echo "vsg_mv = $&vsg_mv"', ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -130,9 +139,9 @@ class Runner:
         return parse_figures(log)
 
 
-def threshold_deck():
-    """The sense bench's deck without its title, so the same threshold is measured here."""
-    lines = (ROOT / "benches/sense.sp").read_text().splitlines()
+def bench_deck(name):
+    """One of the project's plain decks without its title, so the same figure is measured here."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end") + "\n"
 
 
@@ -145,19 +154,24 @@ def main():
         return 2
     runner = Runner(folder, header, netlist)
 
+    # Codes from 0 upwards, as a user trims a part: the search stops at the first code that reads correctly.
     reads = {}
     for code in CODES:
         figures = runner.deck(f"trim{code}", search_deck(code), vdd=TRIM_VDD, temp=TRIM_TEMP)
         miss, hit = need(figures, ["miss_read", "hit_read"], f"trim search at code {code}")
         reads[code] = bool(miss) and bool(hit)
+        if reads[code]:
+            break
     code = choose_code(reads)
     if code is None:
         print("margin: no trim code reads the far-end single mismatch at 25 C and 1.8 V", file=sys.stderr)
         code = max(CODES)
 
-    fall, droop, msen = need(runner.deck("corner", search_deck(code)), ["f_mv", "d_mv", "msen_ns"], "the corner run")
+    fall, droop, msen, fall_time, vsg = need(runner.deck("corner", search_deck(code)),
+                                             ["f_mv", "d_mv", "msen_ns", "fall_ns", "vsg_mv"], "the corner run")
     fall_mid, droop_mid = need(runner.deck("corner_mid", search_deck(MID_CODE)), ["f_mv", "d_mv"], "the mid-code run")
-    (threshold,) = need(runner.deck("threshold", threshold_deck()), ["threshold_mv"], "the sense threshold run")
+    (threshold,) = need(runner.deck("threshold", bench_deck("sense")), ["threshold_mv"], "the sense threshold run")
+    (threshold_vtp,) = need(runner.deck("pulldown", bench_deck("guard")), ["vtp_mv"], "the pulldown threshold run")
     margin, above, below = side_margins(fall, droop, threshold)
     print(f"trim_code = {code}")
     print(f"f_mv = {fall:.2f}")
@@ -166,6 +180,8 @@ def main():
     print(f"msen_ns = {msen:.4f}")
     print(f"margin_mv = {margin:.2f}")
     print(f"margin_mid_code_mv = {fall_mid - droop_mid:.2f}")
+    print(f"fall_250_ns = {fall_time:.4f}")
+    print(f"guard_at_msen_mv = {threshold_vtp - vsg:.2f}")
     print(f"f_minus_t_mv = {above:.2f}")
     print(f"t_minus_d_mv = {below:.2f}")
     return 0
