@@ -56,7 +56,10 @@ def search_deck(code, key=KEY, words=WORDS):
         for index in range(16):
             cell = f"xarray.xword{word}.xbit{index}"
             lines.append(f".ic v({cell}.d)={{vdd*{bit(value, index)}}} v({cell}.db)={{vdd*{1 - bit(value, index)}}}")
-    lines += ["", ".control", "tran 20p 20n",
+    # Only the nodes read here and by the model bench are kept, which holds a run to a few hundred MB.
+    saved = ["v(vdd)", "v(vddp)", "v(pre_n)", "v(msen)", "v(rsl)", "v(match0)", "v(match1)", "v(xarray.xword0.ml)",
+             "v(xarray.xword1.ml)", "v(xarray.xword0.xbit0.x)"] + [f"v(xarray.xword1.xbit{index}.x)" for index in range(16)]
+    lines += ["", ".save " + " ".join(saved), ".control", "tran 20p 20n",
               "meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
               "meas tran t_pre when v(pre_n)=half rise=2",
               "meas tran t_msen when v(msen)=half rise=2",

@@ -1,9 +1,8 @@
 Design review of cam16x16
 =========================
 
-The plan was reviewed once before design work, by reviewers who had only the specification and the plan, and again
-later by reading the plan and the specification against six further cases. Nothing in either review was simulated by
-the reviewers. The tables keep each failing case, its severity, what was done, and the run or test that now covers
+Before design work the plan was read by reviewers who had only the specification and the plan, and a second reading
+later added six cases. Neither reading simulated anything. The tables keep each failing case, its severity, what was done, and the run or test that now covers
 it. Where a case is still open it also stands in signoff/pending.
 
 First review

@@ -111,7 +111,10 @@ def harness(title, commands, stop, trim=DEFAULT_TRIM, setup=None, sleep_wave=Non
              + [f"match{i}" for i in range(WORDS)] + ["ready"])
     lines += ["", "* MACRO", "xdut " + " ".join(ports) + " cam16x16", "", "* OUTPUT LOADS"]
     lines += [f"cload_match{i} match{i} 0 10f" for i in range(WORDS)] + ["cload_ready ready 0 10f", ""]
-    lines += [extra, f".tran 0.1n {stop:.3f}n"]
+    # Only the nodes that the checks read are kept: the whole macro with every node saved takes 3 to 4 GB a run.
+    saved = ["v(vdd)", "v(clk)", "v(ready)", "v(xdut.msen)", "v(xdut.vddp)", "i(vdd_macro)"]
+    saved += [f"v(match{index})" for index in range(WORDS)]
+    lines += [extra, ".save " + " ".join(saved), f".tran 0.1n {stop:.3f}n"]
     return lines
 
 

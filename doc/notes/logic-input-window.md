@@ -20,7 +20,7 @@ A hold buffer of about 0.3 ns on the sleep branch would use up the setup slack, 
 - The sleep pin is given 1.0 ns of setup, because the gate latch alone needs about 0.37 ns at the slow
   corner.
 
-## Open
-Possible fixes are a balanced next-state structure in which every command pin passes the same depth of
-logic, a hold delay on the sleep branch placed by hand, or a wider hold at the pins from the macro's
-clock distribution. None has been run yet.
+## Fix
+The sleep pin now reaches the state register through a kit delay cell (dlygate4sd3) instantiated in the
+RTL for synthesis, while the clock gate still takes the pin directly. `make flow-bench` then gave 0.097 ns
+of setup slack, 0.049 ns of hold slack and no route violation at the slow and fast corners.

@@ -23,3 +23,11 @@ Figures are from the margin deck (benches/margin.py, search_deck at code 2) and 
 
 We kept the fourth. Its margin to the 3.0 ns row is small, and the detector's trip still moves with the process,
 which the trim code has to take up.
+
+## What this means for faults
+
+Two slips planted in a copy did not move the margin rows at tt: swapping the detector's input and reference widths
+(msen 1.11 ns against 1.14 ns), and wiring all 16 replica cells to the replica search line (msen 0.98 ns, f 302 mV
+against 337 mV, margin still 390 mV). The detector and the msen latch and driver take most of the time from the
+replica's fall to msen, so the replica line's own speed matters less than its name suggests. The planted circuit
+fault went to the cell instead (standard-Vt compare devices), which the guard bench catches.
