@@ -1,0 +1,14 @@
+# Whole-macro runs out of memory in parallel
+
+The first full sign-off run started eight whole-macro decks at once. Five of them were killed by the kernel's
+out-of-memory handler, each holding 3.1 to 3.7 GB, and their logs stopped after the circuit was read, so the rows of
+function and wake had no value.
+
+We first saved only the nodes that each check reads (the supply and its current, clk, ready, msen, VDDP and the
+16 match outputs, and in the margin deck the lines, compare nodes and controls that it and the model bench
+measure). That did not change the size of a run: the function deck still held 3.7 GB and the margin deck 3.0 GB.
+The memory goes with the number of kit transistors, each of which carries its own copy of a binned model, and not
+with the waveforms.
+
+The sign-off target now passes signoff a job count of one simulation per 4.5 GB of memory (five on this machine),
+and the decks keep their short save lists.
