@@ -142,6 +142,11 @@ class Runner:
         return parse_figures(log)
 
 
+def threshold_deck():
+    """The sense bench's deck, which the model bench runs for the same threshold."""
+    return bench_deck("sense")
+
+
 def bench_deck(name):
     """One of the project's plain decks without its title, so the same figure is measured here."""
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
@@ -173,7 +178,7 @@ def main():
     fall, droop, msen, fall_time, vsg = need(runner.deck("corner", search_deck(code)),
                                              ["f_mv", "d_mv", "msen_ns", "fall_ns", "vsg_mv"], "the corner run")
     fall_mid, droop_mid = need(runner.deck("corner_mid", search_deck(MID_CODE)), ["f_mv", "d_mv"], "the mid-code run")
-    (threshold,) = need(runner.deck("threshold", bench_deck("sense")), ["threshold_mv"], "the sense threshold run")
+    (threshold,) = need(runner.deck("threshold", threshold_deck()), ["threshold_mv"], "the sense threshold run")
     (threshold_vtp,) = need(runner.deck("pulldown", bench_deck("guard")), ["vtp_mv"], "the pulldown threshold run")
     margin, above, below = side_margins(fall, droop, threshold)
     print(f"trim_code = {code}")

@@ -149,3 +149,51 @@ Run time
 --------
 
 CPU time and accepted time points of each bench at tt, from ngspice's rusage in the logs of the runs named.
+The runs were five at a time on eight cores, with five whole-macro decks of 3.7 GB each sharing the memory, and
+took two to five times as long as the same decks alone: the function deck at tt took 190 s of analysis alone and
+902 s in CI. The margin, model, sense, guard, logic and flow benches print no rusage and are not in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Analysis CPU time (s)
+     - Accepted time points
+   * - function
+     - tt
+     - 902
+     - 5935
+   * - function
+     - ss
+     - 1447
+     - 5681
+   * - function
+     - sf
+     - 1955
+     - 6156
+   * - wake
+     - tt
+     - 446
+     - 2985
+   * - sleep_entry
+     - tt
+     - 327
+     - 1311
+   * - delay
+     - tt
+     - 282
+     - 826
+   * - energy
+     - tt
+     - 277
+     - 580
+   * - retention
+     - ff
+     - 286
+     - 3490
+
+The whole `make check` took about 85 minutes in that run, over the 30-minute aim, with the cold corners (ss and sf)
+the long pole. The bench minutes in signoff/cam16x16.toml leave at least a factor of two over these times. The
+run time of the cold corners is an open point for the next round, together with the number of simulations that
+fit in memory at once.

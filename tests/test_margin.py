@@ -63,3 +63,16 @@ def test_search_deck_stores_a_far_end_single_mismatch_and_a_match():
     key = margin.KEY
     assert margin.WORDS[0] == key ^ 1 and margin.WORDS[1] == key
     assert f".ic v(xarray.xword0.xbit0.d)={{vdd*{1 - (key & 1)}}}" in deck
+
+
+def test_every_margin_function_that_the_model_bench_calls_exists():
+    import re
+    text = (Path(__file__).resolve().parent.parent / "benches/model_bench.py").read_text()
+    for name in set(re.findall(r"\bmargin\.(\w+)", text)):
+        assert hasattr(margin, name), name
+
+
+def test_threshold_deck_is_the_sense_bench_without_its_title():
+    deck = margin.threshold_deck()
+    assert "threshold_mv" in deck
+    assert not deck.lower().rstrip().endswith(".end")

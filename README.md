@@ -32,7 +32,32 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematics with estimated wire loads (no layout is drawn yet), in the run of `make check` on a
+clean clone of commit 5412517 (`signoff run signoff/cam16x16.toml -j 5`), except the sense threshold at corners other
+than tt, which comes from `signoff sim signoff/cam16x16.toml sense --corner NAME` runs of the same circuit.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| Search errors, whole macro | 0 | 0 | all five corners | met |
+| Search errors at typical | 0 | 0 | tt | met |
+| Match to one-mismatch margin at msen, after trim | at least 150 mV | 370 mV | fs (ss 375, tt 402, ff 497) | met |
+| Margin at the mid code (datasheet figure) | none | 375 to 503 mV | fs to ff | measured |
+| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 12.9 mV | tt | met |
+| Search delay, clock edge to a valid vector | at most 3.0 ns | 2.96 ns | ss | met, 40 ps to spare |
+| Search delay, stretch | at most 2.0 ns | 1.70 ns | tt | met (stretch) |
+| Search energy, every word missing in all 16 bits | at most 8 pJ | 9.29 pJ | tt | missed, open |
+| Wake to the first correct vector | at most 30 ns | 22.8 ns | ss (tt 21.4) | met |
+| Retention current, all 256 bits held | at most 5 uA | 1.12 uA | ff | met |
+| Matched-cell guard (project row) | at least 150 mV | 218 mV | fs, 1.98 V, 85 C | met |
+| f - T and T - d at msen (project rows) | at least 75 mV | 214 and 133 mV | fs and ss | met |
+| Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners | met |
+| Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
+| Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |
+| Model margin against the transistors | at most 15% | 2.5% at tt | tt (ss to sf 1 to 6% in `signoff sim` runs) | see below |
+
+The model row failed in that CI run: the model bench called a function of the margin bench that had been renamed.
+The call was restored, and the model bench was run again at tt with `signoff sim`. The sign-off verdict of the run was
+therefore not SIGNOFF OPEN. The open items are listed in signoff/pending.
 
 ## Set-up
 
