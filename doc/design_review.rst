@@ -92,8 +92,8 @@ First review
    * - R13
      - Run time of the whole-macro benches.
      - serious
-     - Measured: the 44-cycle function bench takes about 4.5 minutes at tt with KLU on one thread. See the run
-       time table below.
+     - Measured: the 44-cycle function bench takes about 4.5 minutes alone at tt with KLU on one thread, and a
+       whole-macro run holds 3.7 GB, so sign-off runs one simulation per 4.5 GB. See the run time table below.
      - rusage in every whole-macro deck
 
 Second review

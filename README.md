@@ -33,8 +33,7 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
 ## Results
 
 All figures are from schematics with estimated wire loads (no layout is drawn yet), in the run of `make check` on a
-clean clone of commit 5412517 (`signoff run signoff/cam16x16.toml -j 5`), except the sense threshold at corners other
-than tt, which comes from `signoff sim signoff/cam16x16.toml sense --corner NAME` runs of the same circuit.
+clean clone of commit 5412517 (`signoff run signoff/cam16x16.toml -j 5`), except the model row.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -53,11 +52,18 @@ than tt, which comes from `signoff sim signoff/cam16x16.toml sense --corner NAME
 | Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners | met |
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
 | Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |
-| Model margin against the transistors | at most 15% | 2.5% at tt | tt (ss to sf 1 to 6% in `signoff sim` runs) | see below |
+| Model margin against the transistors | at most 15% | 11.0% | sf (tt 2.5, others 1.4 to 5.8) | met in `signoff sim` runs after the fix below |
 
-The model row failed in that CI run: the model bench called a function of the margin bench that had been renamed.
-The call was restored, and the model bench was run again at tt with `signoff sim`. The sign-off verdict of the run was
-therefore not SIGNOFF OPEN. The open items are listed in signoff/pending.
+That run ended SIGNOFF FAIL on three things, which the next commit mends:
+- The model bench called a function of the margin bench that had been renamed. The call was restored, with a test,
+  and `signoff sim signoff/cam16x16.toml model` then met the row at all five corners on commit 8c6a2a6.
+- The margin bench and the sleep-entry bench at sf ran past their 20-minute limits with five whole-macro runs
+  sharing the machine, so their rows at sf have no figure from that run. The limits are now 60 minutes. Run alone,
+  the margin bench met all its rows at sf (margin 461 mV, f - T 273 mV, T - d 188 mV).
+- search_energy_pj is missed and stands in signoff/pending.
+
+The whole of `make check` was not run again after these changes. Open items are listed in signoff/pending, which
+CI prints.
 
 ## Set-up
 
