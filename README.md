@@ -58,8 +58,9 @@ That run ended SIGNOFF FAIL on three things, which the next commit mends:
 - The model bench called a function of the margin bench that had been renamed. The call was restored, with a test,
   and `signoff sim signoff/cam16x16.toml model` then met the row at all five corners on commit 8c6a2a6.
 - The margin bench and the sleep-entry bench at sf ran past their 20-minute limits with five whole-macro runs
-  sharing the machine, so their rows at sf have no figure from that run. The limits are now 60 minutes. Run alone,
-  the margin bench met all its rows at sf (margin 461 mV, f - T 273 mV, T - d 188 mV).
+  sharing the machine, so their rows at sf have no figure from that run. The limits are now 60 minutes. In an
+  earlier `signoff sim` run of the margin bench at all five corners on the same circuits, sf met all its rows
+  (margin 461 mV, f - T 273 mV, T - d 188 mV).
 - search_energy_pj is missed and stands in signoff/pending.
 
 The whole of `make check` was not run again after these changes. Open items are listed in signoff/pending, which
