@@ -19,3 +19,9 @@ The mirror cut the ff/ss ratio of the wake current to about 1.8, because an NMOS
 | sf | 3.9 | 1.1 | 22.3 |
 
 The 5 ns target is missed at tt, ss and fs, and sf draws 22 mA. If hdr_sleep falls at E0, VDDP at ss still settles about 2 ns before E1, the first edge that may carry a search. Closing the target would need less periphery capacitance on VDDP, a reference that stays in saturation at 1.62 V, or a wider peak-current allowance.
+
+## In the whole macro
+
+The wake bench of the whole macro reads VDDP 5 ns after E0. In the run of `make check` on a clean clone of commit
+5412517 it was within 0.2% of VDD at all five corners (0.08% short at ss), with a peak supply current of 13.0 mA at
+ff. The block deck's 20 pF and 2 mA load is heavier than what the macro puts on VDDP in that window.
