@@ -39,7 +39,7 @@ clean clone of commit 5412517 (`signoff run signoff/cam16x16.toml -j 5`), except
 |---|---|---|---|---|
 | Search errors, whole macro | 0 | 0 | all five corners | met |
 | Search errors at typical | 0 | 0 | tt | met |
-| Match to one-mismatch margin at msen, after trim | at least 150 mV | 370 mV | fs (ss 375, tt 402, ff 497) | met |
+| Match to one-mismatch margin at msen, after trim | at least 150 mV | 370 mV | fs (ss 375, tt 402, ff 497; sf timed out) | met where measured |
 | Margin at the mid code (datasheet figure) | none | 375 to 503 mV | fs to ff | measured |
 | Sense threshold sigma, 30 mismatch samples | at most 20 mV | 12.9 mV | tt | met |
 | Search delay, clock edge to a valid vector | at most 3.0 ns | 2.96 ns | ss | met, 40 ps to spare |
@@ -49,12 +49,12 @@ clean clone of commit 5412517 (`signoff run signoff/cam16x16.toml -j 5`), except
 | Retention current, all 256 bits held | at most 5 uA | 1.12 uA | ff | met |
 | Matched-cell guard (project row) | at least 150 mV | 218 mV | fs, 1.98 V, 85 C | met |
 | f - T and T - d at msen (project rows) | at least 75 mV | 214 and 133 mV | fs and ss | met |
-| Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners | met |
+| Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners (sleep entry: four, sf timed out) | met where measured |
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
 | Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |
 | Model margin against the transistors | at most 15% | 11.0% | sf (tt 2.5, others 1.4 to 5.8) | met in `signoff sim` runs after the fix below |
 
-That run ended SIGNOFF FAIL on three things, which the next commit mends:
+That run ended SIGNOFF FAIL on three things. Later commits mend the first two, and the third is open:
 - The model bench called a function of the margin bench that had been renamed. The call was restored, with a test,
   and `signoff sim signoff/cam16x16.toml model` then met the row at all five corners on commit 8c6a2a6.
 - The margin bench and the sleep-entry bench at sf ran past their 20-minute limits with five whole-macro runs
