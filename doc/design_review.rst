@@ -93,7 +93,7 @@ First review
      - Run time of the whole-macro benches.
      - serious
      - Measured: the 44-cycle function bench takes about 4.5 minutes alone at tt with KLU on one thread, and a
-       whole-macro run holds 3.7 GB, so sign-off runs one simulation per 4.5 GB. See the run time table below.
+       whole-macro run holds 3.7 GB, so sign-off runs one simulation per 7 GB. See the run time table below.
      - rusage in every whole-macro deck
 
 Second review
@@ -193,7 +193,8 @@ took two to five times as long as the same decks alone: the function deck at tt 
      - 286
      - 3490
 
-The whole `make check` took about 85 minutes in that run, over the 30-minute aim, with the cold corners (ss and sf)
-the long pole. The bench minutes in signoff/cam16x16.toml leave at least a factor of two over these times. The
+The whole `make check` took about 88 minutes in that run, over the 30-minute aim, with the cold corners (ss and sf)
+the long pole. The same sleep-entry deck at sf that did not finish in 20 minutes there took 57 s of analysis alone,
+so the runs were starved of memory rather than slow, and sign-off now runs fewer at once. The bench minutes in signoff/cam16x16.toml leave at least a factor of two over these times. The
 run time of the cold corners is an open point for the next round, together with the number of simulations that
 fit in memory at once.

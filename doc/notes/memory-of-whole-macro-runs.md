@@ -10,5 +10,7 @@ measure). That did not change the size of a run: the function deck still held 3.
 The memory goes with the number of kit transistors, each of which carries its own copy of a binned model, and not
 with the waveforms.
 
-The sign-off target now passes signoff a job count of one simulation per 4.5 GB of memory (five on this machine),
-and the decks keep their short save lists.
+The sign-off target then passed signoff a job count of one simulation per 4.5 GB of memory, five on a 23 GB machine.
+That run finished, but with about 2 GB left free the decks ran two to twenty times slower than alone: the
+sleep-entry deck at sf did not finish in 20 minutes there and took 57 s of analysis alone. The target now allows one
+simulation per 7 GB (three here). The decks keep their short save lists.
