@@ -33,7 +33,8 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
 ## Results
 
 All figures are from schematics with estimated wire loads (no layout is drawn yet), in the run of `make check` on a
-clean clone of commit 5412517 (`signoff run signoff/cam16x16.toml -j 5`), except the model row.
+clean clone of commit 5412517 (`signoff run signoff/cam16x16.toml -j 5`), except the model row and the figures
+named below.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -58,9 +59,10 @@ That run ended SIGNOFF FAIL on three things. Later commits mend the first two, a
 - The model bench called a function of the margin bench that had been renamed. The call was restored, with a test,
   and `signoff sim signoff/cam16x16.toml model` then met the row at all five corners on commit 8c6a2a6.
 - The margin bench and the sleep-entry bench at sf ran past their 20-minute limits with five whole-macro runs
-  sharing the machine, so their rows at sf have no figure from that run. The limits are now 60 minutes. In an
-  earlier `signoff sim` run of the margin bench at all five corners on the same circuits, sf met all its rows
-  (margin 461 mV, f - T 273 mV, T - d 188 mV).
+  sharing the machine, so their rows at sf have no figure from that run. Memory was short, and sign-off now runs
+  one simulation per 7 GB, with 60-minute limits on these two benches. Alone, the sleep-entry bench at sf had 0
+  errors after 57 s of analysis (`signoff sim`). In an earlier `signoff sim` run of the margin bench at all five
+  corners on the same circuits, sf met all its rows (margin 461 mV, f - T 273 mV, T - d 188 mV).
 - search_energy_pj is missed and stands in signoff/pending.
 
 The whole of `make check` was not run again after these changes. Open items are listed in signoff/pending, which
