@@ -67,6 +67,6 @@ Figures from the schematic with estimated wire loads, from the run of `make chec
 | wake, sleep pin low to the first correct vector | 21.0 to 22.8 ns | ff to ss |
 | peak supply current on wake | 13.0 mA | ff |
 | retention current, clock running | 1.12 uA | ff, 1.98 V, 85 C |
-| trim code chosen by the rule above | 2 | every process corner at 25 C, 1.8 V |
+| trim code chosen by the rule above | 2 | tt, ss, ff and fs at 25 C, 1.8 V in that run; sf in an earlier `signoff sim` run of the margin bench |
 
 The search energy is above its 8 pJ limit.
