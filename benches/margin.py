@@ -26,11 +26,48 @@ def bit(value, index):
     return (value >> index) & 1
 
 
-def search_deck(code, key=KEY, words=WORDS):
+SEARCH_NS = 20  # two searches, gclk rising at 5 and 15 ns
+WINDOW_NS = 12  # the second search is measured from here on
+STEP = "tran 20p 20n 0 50p uic"  # 20 ps moved f and d by 1 to 2 mV and took twice the time
+
+
+def supplied_sources(key=KEY):
+    """{source: (kind, values in units of the supply)} of every bench source that follows the supply, so a later
+    run can move them to another supply with alter."""
+    sources = {"vdd_macro": ("dc", [1]), "vdd_periphery": ("dc", [1]), "vdd_buffers": ("dc", [1]), "vse": ("dc", [1]),
+               "vclk": ("pulse", [0, 1, "4.95n", "0.1n", "0.1n", "4.9n", "10n"])}
+    for index in range(16):
+        first, second = 1 - bit(key, index), bit(key, index)
+        sources[f"vkey{index}"] = ("pwl", [0, first, "11n", first, "11.1n", second])
+    return sources
+
+
+def at_supply(kind, values, vdd):
+    """A source's values with the supply fractions scaled: pulse levels are its first two values, pwl levels every
+    second one."""
+    if kind == "dc":
+        return [f"{values[0] * vdd:.6g}"]
+    if kind == "pulse":
+        return [f"{value * vdd:.6g}" for value in values[:2]] + values[2:]
+    return [value if index % 2 == 0 else f"{value * vdd:.6g}" for index, value in enumerate(values)]
+
+
+def supply_alters(vdd, key=KEY):
+    """Control lines that put every supplied source at vdd."""
+    lines = []
+    for name, (kind, values) in supplied_sources(key).items():
+        levels = " ".join(map(str, at_supply(kind, values, vdd)))
+        lines.append(f"alter {name} dc={levels}" if kind == "dc" else f"alter @{name}[{kind}] = [ {levels} ]")
+    return lines
+
+
+def trim_alters(code, vdd):
+    return [f"alter vtrim{index} dc={vdd * bit(code, index):.6g}" for index in range(3)]
+
+
+def circuit(code, key=KEY, words=WORDS):
     """The array, its search-line drivers, the replica and the phase generator through two searches: the inverted
-    key, so every compare node is recovering, then the key. Prints f and d where msen starts to rise (a tenth of the
-    supply, before the sense amplifiers kick the lines), both below VDDP as the sense bench reads its threshold, and
-    the decisions."""
+    key, so every compare node is recovering, then the key."""
     lines = ["* SUPPLIES", "vdd_macro vdd 0 {vdd}", "vdd_periphery vddp 0 {vdd}", "vdd_buffers vbuf 0 {vdd}", "",
              "* CLOCK AND COMMAND", "* gclk rises at 5 and 15 ns; se is held high, we and clamp low.",
              "vclk gclk_src 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 4.9n 10n)",
@@ -47,7 +84,7 @@ def search_deck(code, key=KEY, words=WORDS):
               "xreplica rsl pre_n eval trim0 trim1 trim2 msen vdd vddp 0 replica_ml"]
     lines += [f"vtrim{index} trim{index} 0 {{vdd*{bit(code, index)}}}" for index in range(3)]
     pairs = " ".join(f"sl{index} slb{index}" for index in range(16))
-    bits = " ".join(f"vddp vddp" for _ in range(16))
+    bits = " ".join("vddp vddp" for _ in range(16))
     wordlines = " ".join("0" for _ in range(16))
     matches = " ".join(f"match{index}" for index in range(16))
     lines += ["", "* ARRAY", f"xarray vdd vddp 0 {pairs} {bits} {wordlines} pre_n msen clr 0 {matches} cam_array"]
@@ -59,32 +96,62 @@ def search_deck(code, key=KEY, words=WORDS):
     # Only the nodes read here and by the model bench are kept, which holds a run to a few hundred MB.
     saved = ["v(vdd)", "v(vddp)", "v(pre_n)", "v(msen)", "v(rsl)", "v(match0)", "v(match1)", "v(xarray.xword0.ml)",
              "v(xarray.xword1.ml)", "v(xarray.xword0.xbit0.x)"] + [f"v(xarray.xword1.xbit{index}.x)" for index in range(16)]
-    lines += ["", ".save " + " ".join(saved), ".control", "tran 20p 20n",
-              "meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
-              "meas tran t_pre when v(pre_n)=half rise=2",
-              "meas tran t_msen when v(msen)=half rise=2",
-              "let start_level = vdd_level / 10",
-              "meas tran t_start when v(msen)=start_level rise=2",
-              "let t_sense = t_start",
-              "meas tran f_low find v(xarray.xword0.ml) at=$&t_sense",
-              "meas tran d_low find v(xarray.xword1.ml) at=$&t_sense",
-              "let fall_level = vdd_level - 0.25",
-              "meas tran t_fall when v(xarray.xword0.ml)=fall_level fall=2",
-              "meas tran t_rsl when v(rsl)=half fall=2",
-              "let fall_ns = (t_fall - t_rsl) * 1e9",
-              *[f"meas tran x{index}_sense find v(xarray.xword1.xbit{index}.x) at=$&t_sense" for index in range(16)],
-              "let x_low = x0_sense",
-              *[f"let x_low = min(x_low, x{index}_sense)" for index in range(1, 16)],
-              "let vsg_mv = (d_low - x_low) * 1000",
-              "meas tran miss_out find v(match0) at=19.5n",
-              "meas tran hit_out find v(match1) at=19.5n",
-              "meas tran vddp_level find v(vddp) at=$&t_sense",
-              "let f_mv = (vddp_level - f_low) * 1000", "let d_mv = (vddp_level - d_low) * 1000",
-              "let msen_ns = (t_msen - 15n) * 1e9",
-              "let miss_read = miss_out lt half", "let hit_read = hit_out gt half",
-              'echo "f_mv = $&f_mv"', 'echo "d_mv = $&d_mv"', 'echo "msen_ns = $&msen_ns"',
-              'echo "miss_read = $&miss_read"', 'echo "hit_read = $&hit_read"', 'echo "fall_ns = $&fall_ns"',
-              'echo "vsg_mv = $&vsg_mv"', ".endc"]
+    return lines + ["", ".save " + " ".join(saved)]
+
+
+def measures(tag=""):
+    """f and d where msen starts to rise in the second search (a tenth of the supply, before the sense amplifiers
+    kick the lines), both below VDDP as the sense bench reads its threshold, and the decisions. Every name carries
+    the run's tag, so a measure that fails in one run never leaves a value from another."""
+    window = f"from={WINDOW_NS}n"
+    t = tag
+    lines = [f"meas tran vdd_level{t} find v(vdd) at=1n", f"let half{t} = vdd_level{t} / 2",
+             f"meas tran t_pre{t} when v(pre_n)=half{t} rise=1 {window}",
+             f"meas tran t_msen{t} when v(msen)=half{t} rise=1 {window}",
+             f"let start_level{t} = vdd_level{t} / 10",
+             f"meas tran t_start{t} when v(msen)=start_level{t} rise=1 {window}",
+             f"meas tran f_low{t} find v(xarray.xword0.ml) at=$&t_start{t}",
+             f"meas tran d_low{t} find v(xarray.xword1.ml) at=$&t_start{t}",
+             f"let fall_level{t} = vdd_level{t} - 0.25",
+             f"meas tran t_fall{t} when v(xarray.xword0.ml)=fall_level{t} fall=1 {window}",
+             f"meas tran t_rsl{t} when v(rsl)=half{t} fall=1 {window}",
+             f"let fall_ns{t} = (t_fall{t} - t_rsl{t}) * 1e9",
+             *[f"meas tran x{index}_sense{t} find v(xarray.xword1.xbit{index}.x) at=$&t_start{t}" for index in range(16)],
+             f"let x_low{t} = x0_sense{t}",
+             *[f"let x_low{t} = min(x_low{t}, x{index}_sense{t})" for index in range(1, 16)],
+             f"let vsg_mv{t} = (d_low{t} - x_low{t}) * 1000",
+             f"meas tran miss_out{t} find v(match0) at=19.5n",
+             f"meas tran hit_out{t} find v(match1) at=19.5n",
+             f"meas tran vddp_level{t} find v(vddp) at=$&t_start{t}",
+             f"let f_mv{t} = (vddp_level{t} - f_low{t}) * 1000", f"let d_mv{t} = (vddp_level{t} - d_low{t}) * 1000",
+             f"let msen_ns{t} = (t_msen{t} - 15n) * 1e9",
+             f"let miss_read{t} = miss_out{t} lt half{t}", f"let hit_read{t} = hit_out{t} gt half{t}",
+             f"let read{t} = miss_read{t} * hit_read{t}"]
+    names = ["f_mv", "d_mv", "msen_ns", "miss_read", "hit_read", "read", "fall_ns", "vsg_mv"]
+    return lines + [f'echo "{name}{t} = $&{name}{t}"' for name in names]
+
+
+def search_deck(code, key=KEY, words=WORDS):
+    """One run of the two searches at the header's corner, trim tied to code."""
+    return "\n".join(circuit(code, key, words) + [".control", STEP, *measures(), ".endc"]) + "\n"
+
+
+def margin_deck(corner_vdd, corner_temp):
+    """The whole margin in one run of ngspice, so the array is read in once. Codes from 0 upwards at 25 C and
+    1.8 V, as a user trims a part, stopping at the first code that reads correctly; then the corner at the chosen
+    code and at the mid code. The choice repeats choose_code for every first correct code."""
+    lines = circuit(MID_CODE) + [".control", "", "* TRIM SEARCH", f"option temp={TRIM_TEMP}", *supply_alters(TRIM_VDD),
+                                 "set found = -1"]
+    for code in CODES:
+        lines += ["if $found < 0", *trim_alters(code, TRIM_VDD), STEP, *measures(f"_c{code}"),
+                  f"if read_c{code} > 0", f"set found = {code}", "end", "end"]
+    lines += ["", "* CHOSEN CODE", f"set chosen = {max(CODES)}"]
+    for first in CODES:
+        lines += [f"if $found eq {first}", f"set chosen = {choose_code({first: True})}", "end"]
+    lines += ['echo "chosen_code = $chosen"', "", "* CORNER", f"option temp={corner_temp}", *supply_alters(corner_vdd)]
+    for code in CODES:
+        lines += [f"if $chosen eq {code}", *trim_alters(code, corner_vdd), "end"]
+    lines += [STEP, *measures("_corner"), *trim_alters(MID_CODE, corner_vdd), STEP, *measures("_mid"), ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -123,6 +190,14 @@ class Runner:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = Path(folder), Path(header).read_text(), Path(netlist)
 
+    def corner(self):
+        """The supply and temperature of the header's corner."""
+        vdd = re.search(r"(?m)^\.param vdd=(\S+)\s*$", self.header)
+        temp = re.search(r"(?m)^\.temp (\S+)\s*$", self.header)
+        if not vdd or not temp:
+            raise RuntimeError("the header sets no supply or temperature")
+        return float(vdd[1]), float(temp[1])
+
     def deck(self, name, body, vdd=None, temp=None):
         """Runs a deck body with the corner's header, or at another supply and temperature of the same process."""
         head = self.header
@@ -134,7 +209,7 @@ class Runner:
                 f".include {ROOT}/cells/cam_row.sp\n{body}.end\n")
         path = self.folder / f"{name}.sp"
         path.write_text(text)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=1800)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=3600)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         if done.returncode != 0 or ERROR.search(log):
@@ -162,22 +237,25 @@ def main():
         return 2
     runner = Runner(folder, header, netlist)
 
-    # Codes from 0 upwards, as a user trims a part: the search stops at the first code that reads correctly.
+    vdd, temp = runner.corner()
+    figures = runner.deck("margin", margin_deck(vdd, temp))
     reads = {}
     for code in CODES:
-        figures = runner.deck(f"trim{code}", search_deck(code), vdd=TRIM_VDD, temp=TRIM_TEMP)
-        miss, hit = need(figures, ["miss_read", "hit_read"], f"trim search at code {code}")
-        reads[code] = bool(miss) and bool(hit)
-        if reads[code]:
-            break
+        if f"read_c{code}" in figures:
+            reads[code] = figures[f"read_c{code}"] > 0
+    if not reads:
+        raise RuntimeError("the trim search printed no read")
     code = choose_code(reads)
     if code is None:
         print("margin: no trim code reads the far-end single mismatch at 25 C and 1.8 V", file=sys.stderr)
         code = max(CODES)
+    (chosen,) = need(figures, ["chosen_code"], "the trim search")
+    if chosen != code:
+        raise RuntimeError(f"the deck chose code {chosen:g} where the trim rule gives {code}")
 
-    fall, droop, msen, fall_time, vsg = need(runner.deck("corner", search_deck(code)),
-                                             ["f_mv", "d_mv", "msen_ns", "fall_ns", "vsg_mv"], "the corner run")
-    fall_mid, droop_mid = need(runner.deck("corner_mid", search_deck(MID_CODE)), ["f_mv", "d_mv"], "the mid-code run")
+    fall, droop, msen, fall_time, vsg = need(figures, ["f_mv_corner", "d_mv_corner", "msen_ns_corner", "fall_ns_corner",
+                                                       "vsg_mv_corner"], "the corner run")
+    fall_mid, droop_mid = need(figures, ["f_mv_mid", "d_mv_mid"], "the mid-code run")
     (threshold,) = need(runner.deck("threshold", threshold_deck()), ["threshold_mv"], "the sense threshold run")
     (threshold_vtp,) = need(runner.deck("pulldown", bench_deck("guard")), ["vtp_mv"], "the pulldown threshold run")
     margin, above, below = side_margins(fall, droop, threshold)

@@ -127,7 +127,7 @@ def with_timing(deck):
     extra = ["meas tran timing_x_level find v(xarray.xword0.xbit0.x) at=$&t_pre",
              "let timing_x_half = timing_x_level / 2",
              "meas tran timing_mismatch when v(xarray.xword0.xbit0.x)=timing_x_half fall=last",
-             "meas tran timing_release when v(pre_n)=half fall=1",
+             "meas tran timing_release when v(pre_n)=half fall=1 from=7n",  # the first search releases its lines
              "let timing_pre_ns = t_pre * 1e9", "let timing_mismatch_ns = timing_mismatch * 1e9",
              "let timing_msen_ns = t_msen * 1e9", "let timing_release_ns = timing_release * 1e9"]
     extra += [f'echo "{name} = $&{name}"' for name in TIMING]

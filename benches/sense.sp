@@ -61,7 +61,8 @@ cload match 0 10f
 
 * BISECTION ON THE FALL
 * The first two runs check that both ends decide as expected. threshold_mv is the mean of the last
-* falls read as a match and as a mismatch.
+* falls read as a match and as a mismatch. The level moves by alter, so the circuit is read in once. A 5 ps step
+* limit moved the threshold by 0.4 mV from a 2 ps one.
 set lo = 0
 set hi = 0.4
 set fall_lo = -1
@@ -78,9 +79,10 @@ while steps < 12
       set trial = "$&mid"
     end
   end
-  alterparam dv = $trial
-  reset
-  tran 2p 4n
+  let force_level = @vvdd[dc] - $trial
+  set force_level = "$&force_level"
+  alter vforce dc = $force_level
+  tran 2p 4n 0 5p
   linearize v(ml) v(VDDP) v(match)
   let fall = v(VDDP)[1495] - v(ml)[1495]
   let decided_match = v(match)[1999] gt v(VDDP)[1999] / 2

@@ -60,7 +60,7 @@ First review
      - serious
      - A command with sleep runs first; the clamps engage at the falling edge of the next idle cycle, and the
        header turns off after them.
-     - sleep_entry bench (sleep_entry_errors); logic bench
+     - wake bench, its sleep-entry part (sleep_entry_errors); logic bench
    * - R8
      - Flops on the raw clock cost more than the retention row in sleep.
      - serious
@@ -92,8 +92,9 @@ First review
    * - R13
      - Run time of the whole-macro benches.
      - serious
-     - Measured: the 44-cycle function bench takes about 4.5 minutes alone at tt with KLU on one thread, and a
-       whole-macro run holds 3.7 GB, so sign-off runs one simulation per 7 GB. See the run time table below.
+     - Measured: a whole-macro run costs about 200 s to read in and about 2 s a nanosecond at tt, holds 3.8 GB,
+       and sign-off runs one simulation per 5.5 GB. The decks start without an operating point. See the run time
+       table below and the note on sign-off run time.
      - rusage in every whole-macro deck
 
 Second review
@@ -129,9 +130,10 @@ Second review
    * - 4
      - The whole-macro benches don't use the code that the margin bench chooses.
      - serious
-     - Still open. A deck can't learn its corner's code, because per-corner parameters belong to the locked
-       corners. The whole-macro decks tie the pins to code 3.
-     - listed in signoff/pending
+     - Fixed. The whole-macro decks tie the trim pins to code 2, and a project row holds the code that the margin
+       bench's trim search picks at each corner's process to exactly 2, so a design change that moves the code
+       fails it until the decks follow.
+     - margin bench (trim_code_of_decks)
    * - 5
      - The retention bench starts VDDP at 0 V and misses crowbar current in the VDDP sensing stage near
        mid-supply.
@@ -148,53 +150,35 @@ Second review
 Run time
 --------
 
-CPU time and accepted time points of each bench at tt, from ngspice's rusage in the logs of the runs named.
-The runs were five at a time on eight cores, with five whole-macro decks of 3.7 GB each sharing the memory, and
-took two to five times as long as the same decks alone: the function deck at tt took 190 s of analysis alone and
-902 s in CI. The margin, model, sense, guard, logic and flow benches print no rusage and are not in the table.
+CPU time of each bench alone, from `signoff sim` on one corner, after the changes in the note on sign-off run time
+(no operating point, a 1 ns step limit, one margin run a corner). Up to five runs shared the eight cores, with
+about 18 GB of memory in use.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Corner
-     - Analysis CPU time (s)
-     - Accepted time points
-   * - function
-     - tt
-     - 902
-     - 5935
+     - CPU time (s)
    * - function
      - ss
-     - 1447
-     - 5681
+     - 1,006
    * - function
      - sf
-     - 1955
-     - 6156
-   * - wake
-     - tt
-     - 446
-     - 2985
-   * - sleep_entry
-     - tt
-     - 327
-     - 1311
+     - 1,113
+   * - wake, before the sleep entry joined it
+     - ss
+     - 614
    * - delay
-     - tt
-     - 282
-     - 826
-   * - energy
-     - tt
-     - 277
-     - 580
-   * - retention
+     - ss
+     - 365
+   * - margin
      - ff
-     - 286
-     - 3490
+     - 527
+   * - model
+     - tt
+     - 394
 
-The whole `make check` took about 88 minutes in that run, over the 30-minute aim, with the cold corners (ss and sf)
-the long pole. The same sleep-entry deck at sf that did not finish in 20 minutes there took 57 s of analysis alone,
-so the runs were starved of memory rather than slow, and sign-off now runs fewer at once. The bench minutes in signoff/cam16x16.toml leave at least a factor of two over these times. The
-run time of the cold corners is an open point for the next round, together with the number of simulations that
-fit in memory at once.
+About 200 s of each whole-macro run goes to reading the macro in. The sign-off holds 12 whole-macro runs, 10 array
+runs and small decks, about 15,000 s of CPU time in all, so it takes about an hour with four runs at a time and
+would not fit the two-hour CI limit on two cores.

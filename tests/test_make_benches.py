@@ -78,3 +78,23 @@ def test_vector_checks_compare_every_bit():
 def test_unknown_deck_name_fails():
     with pytest.raises(KeyError):
         benches.main(["nodeck"])
+
+
+def test_wake_deck_checks_the_sleep_entry_after_a_second_wake():
+    deck = benches.wake_deck()
+    sleep = next(line for line in deck.splitlines() if line.startswith("vsleep "))
+    falls = [float(time.rstrip("n")) for time, level in zip(sleep.split()[5::2], sleep.split()[6::2])
+             if level.startswith("{vdd*0}")]
+    second_wake = falls[-1]
+    entry = [float(line.split("at=")[1].rstrip("n")) for line in deck.splitlines() if line.startswith("meas tran e")]
+    wake = [float(line.split("at=")[1].rstrip("n")) for line in deck.splitlines() if line.startswith("meas tran s")]
+    assert len(entry) == 2 * 16 and entry and wake
+    assert min(entry) > second_wake > max(wake)
+    assert 'echo "sleep_entry_errors = $&sleep_entry_errors"' in deck and 'echo "errors = $&errors"' in deck
+
+
+def test_decks_tie_trim_to_the_code_that_the_configuration_holds():
+    import tomllib
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff/cam16x16.toml").read_text())
+    row = next(row for row in config["spec"] if row["name"] == "trim_code_of_decks")
+    assert row["min"] == row["max"] == benches.DEFAULT_TRIM

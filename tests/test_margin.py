@@ -76,3 +76,46 @@ def test_threshold_deck_is_the_sense_bench_without_its_title():
     deck = margin.threshold_deck()
     assert "threshold_mv" in deck
     assert not deck.lower().rstrip().endswith(".end")
+
+
+def test_at_supply_scales_levels_and_keeps_times():
+    assert margin.at_supply("dc", [1], 1.62) == ["1.62"]
+    assert margin.at_supply("pulse", [0, 1, "4.95n", "0.1n"], 1.98) == ["0", "1.98", "4.95n", "0.1n"]
+    assert margin.at_supply("pwl", [0, 1, "11n", 1, "11.1n", 0], 1.8) == [0, "1.8", "11n", "1.8", "11.1n", "0"]
+
+
+def test_supply_alters_move_every_supplied_source():
+    lines = margin.supply_alters(1.62)
+    assert "alter vdd_macro dc=1.62" in lines
+    assert "alter vdd_periphery dc=1.62" in lines
+    assert any(line.startswith("alter @vclk[pulse] = [ 0 1.62 ") for line in lines)
+    key = margin.KEY
+    first, second = 1 - (key & 1), key & 1
+    assert f"alter @vkey0[pwl] = [ 0 {1.62 * first:.6g} 11n {1.62 * first:.6g} 11.1n {1.62 * second:.6g} ]" in lines
+
+
+def test_trim_alters_follow_the_code_bits():
+    assert margin.trim_alters(6, 1.8) == ["alter vtrim0 dc=0", "alter vtrim1 dc=1.8", "alter vtrim2 dc=1.8"]
+
+
+def test_margin_deck_chooses_as_the_trim_rule():
+    deck = margin.margin_deck(1.62, -40)
+    for first in margin.CODES:
+        assert f"if $found eq {first}\nset chosen = {margin.choose_code({first: True})}\nend" in deck
+    assert f"set chosen = {max(margin.CODES)}" in deck  # no correct code
+
+
+def test_margin_deck_searches_at_25_c_then_moves_to_the_corner():
+    deck = margin.margin_deck(1.62, -40)
+    trim = deck.index(f"option temp={margin.TRIM_TEMP}")
+    corner = deck.index("option temp=-40")
+    assert trim < deck.index("alter vdd_macro dc=1.8") < corner < deck.index("alter vdd_macro dc=1.62")
+    assert deck.index("echo \"f_mv_c0 = ") < corner < deck.index("echo \"f_mv_corner = ") < deck.index("echo \"f_mv_mid = ")
+
+
+def test_measures_tag_every_name():
+    lines = margin.measures("_mid")
+    for line in lines:
+        if line.startswith(("meas ", "let ")):
+            name = line.split()[2] if line.startswith("meas") else line.split()[1]
+            assert name.endswith("_mid"), line

@@ -1,0 +1,45 @@
+# Sign-off past the CI time limit
+
+The first CI run of the whole macro did not finish in its two hours. We took one function deck at tt (the first
+200 ns of it) and the margin deck at ff apart with ngspice's rusage, one run at a time, and found three costs
+besides the transient itself:
+
+- Reading the macro in (subcircuit and parameter expansion) takes about 205 s for the whole macro and 154 s for
+  the margin deck's array. Every kit transistor carries its own copy of about 45 binned models, so this goes with
+  the number of transistors and is paid once for every ngspice run.
+- The operating point took 560 s of the whole macro's 960 s of analysis, and 220 s of the margin deck's 310 s.
+  It converged only by dynamic gmin stepping.
+- The margin deck limited its step to 20 ps over 20 ns, about 1,000 of its 1,045 points.
+
+The margin bench ran five array decks a corner (three trim codes, the corner, the mid code), each paying for the
+read-in and the operating point.
+
+## Fix
+
+- Every whole-macro and array deck starts from its initial conditions without an operating point (uic). The
+  reset and the first cycles of each deck settle every node before a check. msen then has an extra rising edge
+  while the replica powers up, so the margin deck measures every time from 12 ns on, in the second search. The
+  margin deck at ff gave f = 350.4 mV with uic and 349.9 mV with the operating point, d and the guard agreed to
+  0.01 mV, and the fall time to 0.2 ps.
+- The array decks of the margin and model benches limit the step to 50 ps, which moved f and d by 1 to 2 mV from
+  a 20 ps limit and halved the transient. The whole-macro decks keep their 0.1 ns limit. With 1 ns, the function
+  deck at ss took msen's rise in 0.3 ns steps, the sense amplifier of the matched word 3 resolved as a miss, and
+  the deck counted one error; with 0.1 ns the same deck had none. The retention deck, which never searches, takes
+  1 ns.
+- The sense bench moves its injected fall by alter instead of a new parameter and a reset, and limits its step to
+  5 ps (from 2 ps), which moved the threshold by 0.4 mV: 17 s a sample instead of 53 s.
+- The margin bench runs once a corner: the trim search at 25 C and 1.8 V through `option temp` and `alter`, then
+  the corner at the chosen code and at the mid code. The deck's choice of code repeats the trim rule for every
+  first correct code, and the bench checks it against the rule.
+- The sleep-entry sequence runs at the end of the wake deck, which saves one read-in of the macro a corner.
+
+Measured after the fix, from `signoff sim` with up to five runs on eight cores: the margin bench at ff in 527 s
+of CPU time in all with its 20 ps step (five array runs and two small decks had taken over half an hour), and the
+delay bench at ss in 365 s. The function deck at ss took 205 s to read in and 1,189 s of analysis with the 0.1 ns
+limit.
+
+## Still open
+
+Each whole-macro run still costs about 200 s before its first time point, and the sign-off holds 12 of them plus
+10 array runs. On eight cores with four runs at a time the whole check takes about an hour. On two cores it would
+not finish in two hours.
