@@ -96,7 +96,9 @@ def circuit(code, key=KEY, words=WORDS):
     # Only the nodes read here and by the model bench are kept, which holds a run to a few hundred MB.
     saved = ["v(vdd)", "v(vddp)", "v(pre_n)", "v(msen)", "v(rsl)", "v(match0)", "v(match1)", "v(xarray.xword0.ml)",
              "v(xarray.xword1.ml)", "v(xarray.xword0.xbit0.x)"] + [f"v(xarray.xword1.xbit{index}.x)" for index in range(16)]
-    return lines + ["", ".save " + " ".join(saved)]
+    # The supplies start at their level, so the first time point does not couple a step into every node.
+    lines += ["", ".ic v(vdd)={vdd} v(vddp)={vdd} v(vbuf)={vdd}"]
+    return lines + [".save " + " ".join(saved)]
 
 
 def measures(tag=""):

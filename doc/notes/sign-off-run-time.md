@@ -16,16 +16,20 @@ read-in and the operating point.
 
 ## Fix
 
-- Every whole-macro and array deck starts from its initial conditions without an operating point (uic). The
-  reset and the first cycles of each deck settle every node before a check. msen then has an extra rising edge
-  while the replica powers up, so the margin deck measures every time from 12 ns on, in the second search. The
-  margin deck at ff gave f = 350.4 mV with uic and 349.9 mV with the operating point, d and the guard agreed to
-  0.01 mV, and the fall time to 0.2 ps.
+- The decks that start awake (function, delay, energy) and the array decks start from their initial conditions
+  without an operating point (uic), with the supplies at their level from the first time point. The reset and
+  the first cycles settle every node before a check. msen then has an extra rising edge while the replica powers
+  up, so the margin deck measures every time from 12 ns on, in the second search. The margin deck at ff gave
+  f = 350.4 mV with uic and 349.9 mV with the operating point, d and the guard agreed to 0.01 mV, and the fall
+  time to 0.2 ps.
+- The decks that start asleep (wake, retention) keep the operating point. Without it the sequencer's flops start
+  at 0 V and pull hdr_sleep low for about a nanosecond, which turned the header on and lifted VDDP to 0.3 to
+  1.8 V before the sleep state took hold; the retention current rose from 0.94 to 1.5 uA with it.
 - The array decks of the margin and model benches limit the step to 50 ps, which moved f and d by 1 to 2 mV from
   a 20 ps limit and halved the transient. The whole-macro decks keep their 0.1 ns limit. With 1 ns, the function
   deck at ss took msen's rise in 0.3 ns steps, the sense amplifier of the matched word 3 resolved as a miss, and
-  the deck counted one error; with 0.1 ns the same deck had none. The retention deck, which never searches, takes
-  1 ns.
+  the deck counted one error; with 0.1 ns the same deck had none. The retention current also fell by a sixth
+  with 1 ns steps.
 - The sense bench moves its injected fall by alter instead of a new parameter and a reset, and limits its step to
   5 ps (from 2 ps), which moved the threshold by 0.4 mV: 17 s a sample instead of 53 s.
 - The margin bench runs once a corner: the trim search at 25 C and 1.8 V through `option temp` and `alter`, then
