@@ -150,35 +150,86 @@ Second review
 Run time
 --------
 
-CPU time of each bench alone, from `signoff sim` on one corner, after the changes in the note on sign-off run time
-(no operating point, a 1 ns step limit, one margin run a corner). Up to five runs shared the eight cores, with
-about 18 GB of memory in use.
+Wall time of each whole-macro run in the sign-off run of commit 1de1682 (four runs at a time on eight cores), from
+ngspice's rusage: the time in all, the part spent reading the macro in, and the accepted time points. The wake deck
+at sf ran past its 45-minute limit there, with its operating point alone taking about 30 minutes; the retention
+deck's two runs each solve an operating point. The margin
+bench took 324 to 339 s a corner and the model bench 301 to 511 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Corner
-     - CPU time (s)
+     - Wall time (s)
+     - Reading in (s)
+     - Accepted time points
+   * - function
+     - tt
+     - 1,207
+     - 202
+     - 5,949
    * - function
      - ss
-     - 1,006
+     - 1,176
+     - 200
+     - 5,699
+   * - function
+     - ff
+     - 1,240
+     - 203
+     - 6,193
+   * - function
+     - fs
+     - 1,132
+     - 197
+     - 5,747
    * - function
      - sf
-     - 1,113
-   * - wake, before the sleep entry joined it
+     - 1,407
+     - 216
+     - 6,188
+   * - wake, with the sleep entry
+     - tt
+     - 1,130
+     - 204
+     - 3,878
+   * - wake, with the sleep entry
      - ss
-     - 614
+     - 1,598
+     - 217
+     - 3,747
+   * - wake, with the sleep entry
+     - ff
+     - 1,177
+     - 214
+     - 4,008
+   * - wake, with the sleep entry
+     - fs
+     - 1,028
+     - 217
+     - 3,746
+   * - delay
+     - tt
+     - 362
+     - 217
+     - 842
    * - delay
      - ss
-     - 365
-   * - margin
-     - ff
-     - 527
-   * - model
+     - 376
+     - 214
+     - 820
+   * - energy
      - tt
-     - 394
+     - 313
+     - 220
+     - 595
+   * - retention, two runs
+     - ff
+     - 1,345
+     - 70 (second run)
+     - 3,490
 
-About 200 s of each whole-macro run goes to reading the macro in. The sign-off holds 12 whole-macro runs, 10 array
-runs and small decks, about 15,000 s of CPU time in all, so it takes about an hour with four runs at a time and
-would not fit the two-hour CI limit on two cores.
+The whole check took about 110 minutes on eight cores, over the 30-minute aim. It holds about 20,000 s of CPU time,
+so it would not fit the two-hour CI limit on two cores. The operating points of the two decks that start asleep and
+the read-in of every whole-macro run are the next costs to remove.

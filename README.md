@@ -33,40 +33,37 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
 ## Results
 
 All figures are from schematics with estimated wire loads (no layout is drawn yet), in the run of `make check` on a
-clean clone of commit 5412517 (`signoff run signoff/cam16x16.toml -j 5`), except the model row and the figures
-named below.
+clean clone of commit 1de1682 (`signoff run signoff/cam16x16.toml -j 4` on eight cores, about 110 minutes in all).
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Search errors, whole macro | 0 | 0 | all five corners | met |
 | Search errors at typical | 0 | 0 | tt | met |
-| Match to one-mismatch margin at msen, after trim | at least 150 mV | 370 mV | fs (ss 375, tt 402, ff 497; sf timed out) | met where measured |
-| Margin at the mid code (datasheet figure) | none | 375 to 503 mV | fs to ff | measured |
-| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 12.9 mV | tt | met |
-| Search delay, clock edge to a valid vector | at most 3.0 ns | 2.96 ns | ss | met, 40 ps to spare |
+| Match to one-mismatch margin at msen, after trim | at least 150 mV | 370 mV | fs (ss 374, tt 397, sf 461, ff 488) | met |
+| Margin at the mid code (datasheet figure) | none | 375 to 497 mV | fs to ff | measured |
+| Trim code that the rule picks, held by the decks (project row) | exactly 2 | 2 | all five corners | met |
+| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 13.4 mV | tt | met |
+| Search delay, clock edge to a valid vector | at most 3.0 ns | 2.955 ns | ss | met, 45 ps to spare |
 | Search delay, stretch | at most 2.0 ns | 1.70 ns | tt | met (stretch) |
 | Search energy, every word missing in all 16 bits | at most 8 pJ | 9.29 pJ | tt | missed, open |
-| Wake to the first correct vector | at most 30 ns | 22.8 ns | ss (tt 21.4) | met |
-| Retention current, all 256 bits held | at most 5 uA | 1.12 uA | ff | met |
+| Wake to the first correct vector | at most 30 ns | 22.8 ns | ss (tt 21.4, ff 21.0, fs 21.8; sf timed out) | met where measured |
+| Retention current, all 256 bits held | at most 5 uA | 1.12 uA | ff (VDDP from 0.9 V; 0.93 uA from 0 V) | met |
 | Matched-cell guard (project row) | at least 150 mV | 218 mV | fs, 1.98 V, 85 C | met |
-| f - T and T - d at msen (project rows) | at least 75 mV | 214 and 133 mV | fs and ss | met |
-| Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners (sleep entry: four, sf timed out) | met where measured |
+| f - T and T - d at msen (project rows) | at least 75 mV | 215 and 133 mV | fs and ss | met |
+| Wake and sleep-entry errors (project rows) | 0 | 0 | tt, ss, ff, fs (sf timed out) | met where measured |
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
 | Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |
-| Model margin against the transistors | at most 15% | 11.0% | sf (tt 2.5, others 1.4 to 5.8) | met in `signoff sim` runs after the fix below |
+| Model margin against the transistors | at most 15% | 11.2% | sf (tt 3.3, ss 1.6, ff 6.5, fs 7.0) | met |
 
-That run ended SIGNOFF FAIL on three things. Later commits mend the first two, and the third is open:
-- The model bench called a function of the margin bench that had been renamed. The call was restored, with a test,
-  and `signoff sim signoff/cam16x16.toml model` then met the row at all five corners on commit 8c6a2a6.
-- The margin bench and the sleep-entry bench at sf ran past their 20-minute limits with five whole-macro runs
-  sharing the machine, so their rows at sf have no figure from that run. Memory was short, and sign-off now runs
-  one simulation per 7 GB, with 60-minute limits on these two benches. Alone, the sleep-entry bench at sf had 0
-  errors after 57 s of analysis (`signoff sim`). In an earlier `signoff sim` run of the margin bench at all five
-  corners on the same circuits, sf met all its rows (margin 461 mV, f - T 273 mV, T - d 188 mV).
-- search_energy_pj is missed and stands in signoff/pending.
+The wake bench at sf ran past its 45-minute limit in that run, so wake_ns, wake_errors and sleep_entry_errors
+have no figure at sf from it. Its operating point alone took about 30 minutes at sf, where the whole wake run at tt took 19. The
+bench now has 90 minutes. The wake deck at sf had not been run to its end with the operating point when this was
+written. search_energy_pj is missed and stands in signoff/pending with the other open items, which CI prints.
 
-The whole of `make check` was not run again after these changes. Open items are listed in signoff/pending, which
-CI prints.
+Sign-off holds 12 whole-macro runs of about 3.8 GB each, 10 runs of the array and many small decks. Each
+whole-macro run spends about 200 s reading the macro in before its first time point, and the two decks that start
+asleep also solve an operating point. The note on sign-off run time gives the costs and what was done about them;
+on a machine with two cores the check would not finish in two hours.
 
 ## Set-up
 

@@ -55,18 +55,18 @@ code to use, up to 7. The margin bench picks its code by this rule.
 ## Electrical figures
 
 Figures from the schematic with estimated wire loads, from the run of `make check` on a clean clone of commit
-5412517. No layout has been extracted yet.
+1de1682. No layout has been extracted yet.
 
 | Figure | Value | Corner |
 |---|---|---|
-| search delay, clk to a valid vector | 2.96 ns | ss, 1.62 V, -40 C |
+| search delay, clk to a valid vector | 2.955 ns | ss, 1.62 V, -40 C |
 | search delay | 1.70 ns | tt, 1.8 V, 25 C |
 | search energy, every word missing in all 16 bits, key inverted | 9.29 pJ | tt |
-| match to one-mismatch margin at msen, trim code 2 | 370 to 497 mV | fs to ff |
-| sense threshold below VDDP, 30 samples | sigma 12.9 mV | tt |
-| wake, sleep pin low to the first correct vector | 21.0 to 22.8 ns | ff to ss |
+| match to one-mismatch margin at msen, trim code 2 | 370 to 488 mV | fs to ff |
+| sense threshold below VDDP, 30 samples | sigma 13.4 mV | tt |
+| wake, sleep pin low to the first correct vector | 21.0 to 22.8 ns | ff to ss (sf not measured in that run) |
 | peak supply current on wake | 13.0 mA | ff |
 | retention current, clock running | 1.12 uA | ff, 1.98 V, 85 C |
-| trim code chosen by the rule above | 2 | tt, ss, ff and fs at 25 C, 1.8 V in that run; sf in an earlier `signoff sim` run of the margin bench |
+| trim code chosen by the rule above | 2 | every process corner at 25 C, 1.8 V |
 
 The search energy is above its 8 pJ limit.

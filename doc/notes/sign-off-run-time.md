@@ -44,6 +44,9 @@ limit.
 
 ## Still open
 
-Each whole-macro run still costs about 200 s before its first time point, and the sign-off holds 12 of them plus
-10 array runs. On eight cores with four runs at a time the whole check takes about an hour. On two cores it would
-not finish in two hours.
+Each whole-macro run still costs about 200 s before its first time point, and the decks that start asleep still
+solve an operating point. In the first full run after these changes (commit 1de1682, four runs at a time on eight
+cores, about 110 minutes) the wake deck at sf spent about 30 minutes on its operating point and ran past its
+45-minute limit, so the wake bench now has 90 minutes. Starting those decks without an operating point needs
+initial conditions inside the sequencer's flops as well as the power gate. The check holds about 20,000 s of CPU
+time and would not finish in two hours on two cores.
