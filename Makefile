@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cam16x16.toml
 export TMPDIR ?= /tmp
 
-# A whole-macro run holds about 3.8 GB. With one simulation per 4.5 GB the runs slowed down up to twentyfold as
-# memory ran short, so sign-off runs at most one simulation per 5.5 GB, and no more than there are cores.
-JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 5.5))))")
+# A whole-macro run holds about 3.8 GB. Four whole-macro runs and a margin run together (about 18 GB of 23) ran at
+# the speed of one alone, so sign-off runs one simulation per 4.6 GB, and no more than there are cores.
+JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4.6))))")
 
 .PHONY: all check levels benches function cell-sweep blocks test signoff clean
 

@@ -93,7 +93,7 @@ First review
      - Run time of the whole-macro benches.
      - serious
      - Measured: a whole-macro run costs about 200 s to read in and about 2 s a nanosecond at tt, holds 3.8 GB,
-       and sign-off runs one simulation per 5.5 GB. The decks start without an operating point. See the run time
+       and sign-off runs one simulation per 4.6 GB. The decks start without an operating point. See the run time
        table below and the note on sign-off run time.
      - rusage in every whole-macro deck
 

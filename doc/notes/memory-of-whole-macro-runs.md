@@ -14,5 +14,6 @@ The sign-off target then passed signoff a job count of one simulation per 4.5 GB
 That run finished, but with about 2 GB left free the decks ran two to twenty times slower than alone: the
 sleep-entry deck at sf did not finish in 20 minutes there and took 57 s of analysis alone. The target then allowed
 one simulation per 7 GB. Four whole-macro runs and a margin run together (about 18 GB) later ran at the speed of
-one alone, so the target now allows one simulation per 5.5 GB, and no more than there are cores. The decks keep
+one alone, so the target now allows one simulation per 4.6 GB (five on this machine, 19 GB if all five are whole-macro
+runs, which has not been tried), and no more than there are cores. The decks keep
 their short save lists.
