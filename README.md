@@ -57,7 +57,7 @@ clean clone of commit 1de1682 (`signoff run signoff/cam16x16.toml -j 4` on eight
 
 The wake bench at sf ran past its 45-minute limit in that run, so wake_ns, wake_errors and sleep_entry_errors
 have no figure at sf from it. Its operating point alone took about 30 minutes at sf, where the whole wake run at tt took 19. The
-bench now has 90 minutes. The wake deck at sf had not been run to its end with the operating point when this was
+bench now has 90 minutes, and sign-off runs five simulations at a time on this machine instead of four. The wake deck at sf had not been run to its end with the operating point when this was
 written. search_energy_pj is missed and stands in signoff/pending with the other open items, which CI prints.
 
 Sign-off holds 12 whole-macro runs of about 3.8 GB each, 10 runs of the array and many small decks. Each
