@@ -32,14 +32,26 @@ STEP = "tran 20p 20n 0 50p uic"  # 20 ps moved f and d by 1 to 2 mV and took twi
 
 
 def supplied_sources(key=KEY):
-    """{source: (kind, values in units of the supply)} of every bench source that follows the supply, so a later
-    run can move them to another supply with alter."""
-    sources = {"vdd_macro": ("dc", [1]), "vdd_periphery": ("dc", [1]), "vdd_buffers": ("dc", [1]), "vse": ("dc", [1]),
-               "vclk": ("pulse", [0, 1, "4.95n", "0.1n", "0.1n", "4.9n", "10n"])}
+    """{source: (nodes, kind, values in units of the supply)} of every bench source that follows the supply, so the
+    netlist and a later alter to another supply are written from the same values."""
+    sources = {"vdd_macro": ("vdd 0", "dc", [1]), "vdd_periphery": ("vddp 0", "dc", [1]),
+               "vdd_buffers": ("vbuf 0", "dc", [1]), "vse": ("se_src 0", "dc", [1]),
+               "vclk": ("gclk_src 0", "pulse", [0, 1, "4.95n", "0.1n", "0.1n", "4.9n", "10n"])}
     for index in range(16):
         first, second = 1 - bit(key, index), bit(key, index)
-        sources[f"vkey{index}"] = ("pwl", [0, first, "11n", first, "11.1n", second])
+        sources[f"vkey{index}"] = (f"key{index}_src 0", "pwl", [0, first, "11n", first, "11.1n", second])
     return sources
+
+
+def source_line(name, key=KEY):
+    """The netlist line of a supplied source, its levels written against the parameter vdd."""
+    nodes, kind, values = supplied_sources(key)[name]
+    if kind == "dc":
+        return f"{name} {nodes} {{vdd}}"
+    if kind == "pulse":
+        return f"{name} {nodes} pulse({values[0]} {{vdd}} {' '.join(values[2:])})"
+    levels = [value if index % 2 == 0 else f"{{vdd*{value}}}" for index, value in enumerate(values)]
+    return f"{name} {nodes} pwl({' '.join(map(str, levels))})"
 
 
 def at_supply(kind, values, vdd):
@@ -55,7 +67,7 @@ def at_supply(kind, values, vdd):
 def supply_alters(vdd, key=KEY):
     """Control lines that put every supplied source at vdd."""
     lines = []
-    for name, (kind, values) in supplied_sources(key).items():
+    for name, (_, kind, values) in supplied_sources(key).items():
         levels = " ".join(map(str, at_supply(kind, values, vdd)))
         lines.append(f"alter {name} dc={levels}" if kind == "dc" else f"alter @{name}[{kind}] = [ {levels} ]")
     return lines
@@ -68,16 +80,14 @@ def trim_alters(code, vdd):
 def circuit(code, key=KEY, words=WORDS):
     """The array, its search-line drivers, the replica and the phase generator through two searches: the inverted
     key, so every compare node is recovering, then the key."""
-    lines = ["* SUPPLIES", "vdd_macro vdd 0 {vdd}", "vdd_periphery vddp 0 {vdd}", "vdd_buffers vbuf 0 {vdd}", "",
+    lines = ["* SUPPLIES", *(source_line(name, key) for name in ("vdd_macro", "vdd_periphery", "vdd_buffers")), "",
              "* CLOCK AND COMMAND", "* gclk rises at 5 and 15 ns; se is held high, we and clamp low.",
-             "vclk gclk_src 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 4.9n 10n)",
-             "xbuf_clk gclk_src 0 0 vbuf vbuf gclk sky130_fd_sc_hd__clkbuf_4",
-             "vse se_src 0 {vdd}", "xbuf_se se_src 0 0 vbuf vbuf se sky130_fd_sc_hd__buf_2",
+             source_line("vclk", key), "xbuf_clk gclk_src 0 0 vbuf vbuf gclk sky130_fd_sc_hd__clkbuf_4",
+             source_line("vse", key), "xbuf_se se_src 0 0 vbuf vbuf se sky130_fd_sc_hd__buf_2",
              "xphase gclk se 0 0 lclk pre_n eval wr clr vddp 0 phase_gen", "", "* SEARCH LINES",
              "* The inverted key for the first search, the key from 11 ns for the second."]
     for index in range(16):
-        first, second = 1 - bit(key, index), bit(key, index)
-        lines.append(f"vkey{index} key{index}_src 0 pwl(0 {{vdd*{first}}} 11n {{vdd*{first}}} 11.1n {{vdd*{second}}})")
+        lines.append(source_line(f"vkey{index}", key))
         lines.append(f"xbuf_key{index} key{index}_src 0 0 vbuf vbuf key{index} sky130_fd_sc_hd__buf_2")
         lines.append(f"xsl{index} key{index} lclk eval 0 sl{index} slb{index} vddp 0 sl_driver")
     lines += ["", "* REPLICA", "xslr 0 lclk eval 0 rsl rslb vddp 0 sl_driver", "crslb rslb 0 14f  $ unused line, loaded as a column",
@@ -200,13 +210,9 @@ class Runner:
             raise RuntimeError("the header sets no supply or temperature")
         return float(vdd[1]), float(temp[1])
 
-    def deck(self, name, body, vdd=None, temp=None):
-        """Runs a deck body with the corner's header, or at another supply and temperature of the same process."""
+    def deck(self, name, body):
+        """Runs a deck body with the corner's header."""
         head = self.header
-        if temp is not None:
-            head = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", head)
-        if vdd is not None:
-            head = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", head)
         text = (f"* cam16x16 margin {name}\n{head}.include {self.netlist}\n.include {ROOT}/cells/cam_array.sp\n"
                 f".include {ROOT}/cells/cam_row.sp\n{body}.end\n")
         path = self.folder / f"{name}.sp"

@@ -24,14 +24,15 @@ read-in and the operating point.
   time to 0.2 ps.
 - The decks that start asleep (wake, retention) keep the operating point. Without it the sequencer's flops start
   at 0 V and pull hdr_sleep low for about a nanosecond, which turned the header on and lifted VDDP to 0.3 to
-  1.8 V before the sleep state took hold; the retention current rose from 0.94 to 1.5 uA with it.
+  1.8 V before the sleep state took hold; in hand runs at ff the retention current from VDDP at 0 V rose from
+  0.94 to 1.5 uA with it.
 - The array decks of the margin and model benches limit the step to 50 ps, which moved f and d by 1 to 2 mV from
   a 20 ps limit and halved the transient. The whole-macro decks keep their 0.1 ns limit. With 1 ns, the function
   deck at ss took msen's rise in 0.3 ns steps, the sense amplifier of the matched word 3 resolved as a miss, and
-  the deck counted one error; with 0.1 ns the same deck had none. The retention current also fell by a sixth
-  with 1 ns steps.
+  the deck counted one error; with 0.1 ns the same deck had none. The retention deck keeps 0.1 ns as well,
+  although a hand run with 1 ns gave the same current from VDDP at 0 V (0.94 against 0.93 uA in the sign-off run).
 - The sense bench moves its injected fall by alter instead of a new parameter and a reset, and limits its step to
-  5 ps (from 2 ps), which moved the threshold by 0.4 mV: 17 s a sample instead of 53 s.
+  5 ps (from 2 ps), which moved the threshold by 0.4 mV: 17 s a sample instead of 53 s (hand runs).
 - The margin bench runs once a corner: the trim search at 25 C and 1.8 V through `option temp` and `alter`, then
   the corner at the chosen code and at the mid code. The deck's choice of code repeats the trim rule for every
   first correct code, and the bench checks it against the rule.
@@ -39,8 +40,9 @@ read-in and the operating point.
 
 Measured after the fix, from `signoff sim` with up to five runs on eight cores: the margin bench at ff in 527 s
 of CPU time in all with its 20 ps step (five array runs and two small decks had taken over half an hour), and the
-delay bench at ss in 365 s. The function deck at ss took 205 s to read in and 1,189 s of analysis with the 0.1 ns
-limit.
+delay bench at ss in 365 s. A hand run of the function deck that `signoff sim` wrote at ss took 205 s to read in
+and 1,189 s of analysis with the 0.1 ns limit. The sense figures (17 s and 53 s a sample) are from hand runs of
+one mismatch sample's deck, one at a time.
 
 ## Still open
 
