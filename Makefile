@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/cam16x16.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
 # A whole-macro run holds about 3.8 GB. Four whole-macro runs and a margin run together (about 18 GB of 23) ran at
@@ -38,8 +39,9 @@ blocks:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/ is run, and a failure in one still lets the others run.
 signoff: cam-seq
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 check: cam-seq test signoff
 

@@ -1,4 +1,4 @@
-.subckt cam_cell ml wl bl blb sl slb VDD VSS lpd=0.5 wcmp=0.84
+.subckt cam_cell ml wl bl blb sl slb VDD VSS
 
 * STORAGE LATCH
 * Pull-ups are kept weak and long so the access device wins a write at fs, 1.62 V.
@@ -14,11 +14,11 @@ xax_db blb wl db VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.083 as=0.083 pd=
 * COMPARE
 * x = sl when d is high, slb when d is low, so x is a weak high on a match and a hard 0 on a mismatch.
 * Low-Vt pass devices, twice the minimum width, lift the weak high, which is the matched pulldown's guard.
-xcp_d  sl  d  x VSS sky130_fd_pr__nfet_01v8_lvt w={wcmp} l=0.15 ad={wcmp*0.15} as={wcmp*0.15} pd={2*wcmp+0.3} ps={2*wcmp+0.3}  $ lvt has no model under 0.42 um
-xcp_db slb db x VSS sky130_fd_pr__nfet_01v8_lvt w={wcmp} l=0.15 ad={wcmp*0.15} as={wcmp*0.15} pd={2*wcmp+0.3} ps={2*wcmp+0.3}
+xcp_d  sl  d  x VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98  $ lvt has no model under 0.42 um
+xcp_db slb db x VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.126 as=0.126 pd=1.98 ps=1.98
 
 * MATCH LINE PULLDOWN
 * High-Vt PMOS, long enough to hold the matched-cell guard at fs, hot; the line stops near |Vtp| above ground.
-xml_pd VSS x ml VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l={lpd} ad=0.063 as=0.063 pd=1.14 ps=1.14
+xml_pd VSS x ml VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.063 as=0.063 pd=1.14 ps=1.14
 
 .ends cam_cell

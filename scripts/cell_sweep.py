@@ -19,14 +19,14 @@ FALL_CORNER = ("ss", 1.62, -40)
 
 ROW = """* one match line: 16 cells, far-end mismatch in bit 0
 .lib {library} {process}
-.include {root}/cells/cam_cell.sp
+.include {cell}
 .temp {temp}
 .param vdd={vdd}
 vdd vdd 0 {vdd}
 xpre ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 vpre pre_n 0 pwl(0 0 1n 0 1.05n {vdd})
 cml ml 0 9f  $ wire estimate
-xfar ml 0 0 vdd sl0 vdd vdd 0 cam_cell lpd={lpd} wcmp={wcmp}
+xfar ml 0 0 vdd sl0 vdd vdd 0 cam_cell
 {others}
 vsl sl_src 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)
 rsl sl_src sl0 200
@@ -42,10 +42,25 @@ echo "fall_ps = $&fall_ps"
 """
 
 
-def deck_text(process, vdd, temp, lpd, wcmp):
-    others = "\n".join(f"x{bit} ml 0 0 vdd vdd vdd vdd 0 cam_cell lpd={lpd} wcmp={wcmp}" for bit in range(1, 16))
+def sized_cell(folder, lpd, wcmp):
+    """A copy of cam_cell with the swept sizes written in as numbers, so ngspice still picks the kit's bins."""
+    text = (ROOT / "cells/cam_cell.sp").read_text()
+    wcmp_f = float(wcmp)
+    compare = f"w={wcmp} l=0.15 ad={wcmp_f * 0.15:.4g} as={wcmp_f * 0.15:.4g} pd={2 * wcmp_f + 0.3:.4g} ps={2 * wcmp_f + 0.3:.4g}"
+    text, count = re.subn(r"(?m)^(xcp_d?b? .*_lvt) w=\S+ l=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+", rf"\1 {compare}", text)
+    text, count_pd = re.subn(r"(?m)^(xml_pd .*_hvt w=\S+) l=\S+", rf"\1 l={lpd}", text)
+    if count != 2 or count_pd != 1:
+        raise RuntimeError("cam_cell's compare devices or pulldown were not found")
+    path = folder / f"cam_cell_{lpd}_{wcmp}.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def deck_text(folder, process, vdd, temp, lpd, wcmp):
+    others = "\n".join(f"x{bit} ml 0 0 vdd vdd vdd vdd 0 cam_cell" for bit in range(1, 16))
     ics = " ".join(f"v(x{bit}.d)={vdd} v(x{bit}.db)=0" for bit in range(1, 16))
-    return ROW.format(library=LIBRARY, process=process, root=ROOT, temp=temp, vdd=vdd, lpd=lpd, wcmp=wcmp,
+    return ROW.format(library=LIBRARY, process=process, cell=sized_cell(folder, lpd, wcmp), temp=temp, vdd=vdd,
                       others=others, ics=ics, drop=vdd - 0.25)
 
 
@@ -67,10 +82,9 @@ def figure(text, name):
 
 def guard_mv(folder, lpd, wcmp):
     deck = (ROOT / "benches/guard.sp").read_text()
-    deck = deck.replace("vdd_cell 0 cam_cell", f"vdd_cell 0 cam_cell lpd={lpd} wcmp={wcmp}")
     deck = deck.replace("0.42 / 0.5", f"0.42 / {lpd}")
     process, vdd, temp = GUARD_CORNER
-    head = f".lib {LIBRARY} {process}\n.include {ROOT}/cells/cam_cell.sp\n.temp {temp}\n"
+    head = f".lib {LIBRARY} {process}\n.include {sized_cell(folder, lpd, wcmp)}\n.temp {temp}\n"
     deck = deck.replace(".param vdd=1.8", head + f".param vdd={vdd}", 1)
     return figure(run(folder, f"guard_{lpd}_{wcmp}", deck), "guard_mv")
 
@@ -86,7 +100,7 @@ def main():
     print("|---|---|---|---|")
     for lpd, wcmp in itertools.product(args.lengths.split(","), args.widths.split(",")):
         process, vdd, temp = FALL_CORNER
-        fall = figure(run(folder, f"fall_{lpd}_{wcmp}", deck_text(process, vdd, temp, lpd, wcmp)), "fall_ps")
+        fall = figure(run(folder, f"fall_{lpd}_{wcmp}", deck_text(folder, process, vdd, temp, lpd, wcmp)), "fall_ps")
         print(f"| {lpd} | {wcmp} | {guard_mv(folder, lpd, wcmp):.0f} | {fall:.0f} |", flush=True)
     return 0
 
