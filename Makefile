@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 # the speed of one alone, so sign-off runs one simulation per 4.6 GB, and no more than there are cores.
 JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4.6))))")
 
-.PHONY: all check levels benches function cell-sweep blocks test signoff clean
+.PHONY: all check levels benches function cell-sweep blocks mismatch-200 test signoff clean
 
 all: levels benches cam-seq function
 
@@ -34,6 +34,11 @@ blocks:
 	for deck in write_block power_gate_block; do \
 	  for corner in tt ss ff fs sf; do $(PYTHON) benches/blocks/run_block.py benches/blocks/$$deck.sp $$corner || exit 1; done; \
 	done
+
+# The combined mismatch run at 200 samples, longer than CI allows. About 40 s of CPU a sample.
+MISMATCH_CORNERS ?= ff
+mismatch-200:
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples 200 -j $(JOBS) --out build/mismatch_200
 
 # CHECKS
 test:

@@ -34,8 +34,7 @@ STEP = "tran 20p 20n 0 50p uic"  # 20 ps moved f and d by 1 to 2 mV and took twi
 def supplied_sources(key=KEY):
     """{source: (nodes, kind, values in units of the supply)} of every bench source that follows the supply, so the
     netlist and a later alter to another supply are written from the same values."""
-    sources = {"vdd_macro": ("vdd 0", "dc", [1]), "vdd_periphery": ("vddp 0", "dc", [1]),
-               "vdd_buffers": ("vbuf 0", "dc", [1]), "vse": ("se_src 0", "dc", [1]),
+    sources = {"vdd_macro": ("vdd 0", "dc", [1]), "vdd_buffers": ("vbuf 0", "dc", [1]), "vse": ("se_src 0", "dc", [1]),
                "vclk": ("gclk_src 0", "pulse", [0, 1, "4.95n", "0.1n", "0.1n", "4.9n", "10n"])}
     for index in range(16):
         first, second = 1 - bit(key, index), bit(key, index)
@@ -80,7 +79,9 @@ def trim_alters(code, vdd):
 def circuit(code, key=KEY, words=WORDS):
     """The array, its search-line drivers, the replica and the phase generator through two searches: the inverted
     key, so every compare node is recovering, then the key."""
-    lines = ["* SUPPLIES", *(source_line(name, key) for name in ("vdd_macro", "vdd_periphery", "vdd_buffers")), "",
+    lines = ["* SUPPLIES", *(source_line(name, key) for name in ("vdd_macro", "vdd_buffers")),
+             "* VDDP comes through the header and its decoupling, as in the macro, so its droop reaches the detector.",
+             "vhdr_sleep hdr_sleep 0 0", "xpower hdr_sleep vdd vddp 0 power_gate", "",
              "* CLOCK AND COMMAND", "* gclk rises at 5 and 15 ns; se is held high, we and clamp low.",
              source_line("vclk", key), "xbuf_clk gclk_src 0 0 vbuf vbuf gclk sky130_fd_sc_hd__clkbuf_4",
              source_line("vse", key), "xbuf_se se_src 0 0 vbuf vbuf se sky130_fd_sc_hd__buf_2",
@@ -135,11 +136,14 @@ def measures(tag=""):
              f"meas tran miss_out{t} find v(match0) at=19.5n",
              f"meas tran hit_out{t} find v(match1) at=19.5n",
              f"meas tran vddp_level{t} find v(vddp) at=$&t_start{t}",
+             f"meas tran vddp_pre_end{t} find v(vddp) at=$&t_pre{t}",
+             f"meas tran vddp_low{t} min v(vddp) from=$&t_pre{t} to=$&t_start{t}",
+             f"let droop_mv{t} = (vddp_pre_end{t} - vddp_low{t}) * 1000",
              f"let f_mv{t} = (vddp_level{t} - f_low{t}) * 1000", f"let d_mv{t} = (vddp_level{t} - d_low{t}) * 1000",
              f"let msen_ns{t} = (t_msen{t} - 15n) * 1e9",
              f"let miss_read{t} = miss_out{t} lt half{t}", f"let hit_read{t} = hit_out{t} gt half{t}",
              f"let read{t} = miss_read{t} * hit_read{t}"]
-    names = ["f_mv", "d_mv", "msen_ns", "miss_read", "hit_read", "read", "fall_ns", "vsg_mv"]
+    names = ["f_mv", "d_mv", "msen_ns", "miss_read", "hit_read", "read", "fall_ns", "vsg_mv", "droop_mv"]
     return lines + [f'echo "{name}{t} = $&{name}{t}"' for name in names]
 
 
@@ -261,8 +265,9 @@ def main():
     if chosen != code:
         raise RuntimeError(f"the deck chose code {chosen:g} where the trim rule gives {code}")
 
-    fall, droop, msen, fall_time, vsg = need(figures, ["f_mv_corner", "d_mv_corner", "msen_ns_corner", "fall_ns_corner",
-                                                       "vsg_mv_corner"], "the corner run")
+    fall, droop, msen, fall_time, vsg, vddp_droop = need(
+        figures, ["f_mv_corner", "d_mv_corner", "msen_ns_corner", "fall_ns_corner", "vsg_mv_corner", "droop_mv_corner"],
+        "the corner run")
     fall_mid, droop_mid = need(figures, ["f_mv_mid", "d_mv_mid"], "the mid-code run")
     (threshold,) = need(runner.deck("threshold", threshold_deck()), ["threshold_mv"], "the sense threshold run")
     (threshold_vtp,) = need(runner.deck("pulldown", bench_deck("guard")), ["vtp_mv"], "the pulldown threshold run")
@@ -276,6 +281,7 @@ def main():
     print(f"margin_mid_code_mv = {fall_mid - droop_mid:.2f}")
     print(f"fall_250_ns = {fall_time:.4f}")
     print(f"guard_at_msen_mv = {threshold_vtp - vsg:.2f}")
+    print(f"vddp_droop_mv = {vddp_droop:.2f}")
     print(f"f_minus_t_mv = {above:.2f}")
     print(f"t_minus_d_mv = {below:.2f}")
     return 0

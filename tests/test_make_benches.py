@@ -98,3 +98,19 @@ def test_decks_tie_trim_to_the_code_that_the_configuration_holds():
     config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff/cam16x16.toml").read_text())
     row = next(row for row in config["spec"] if row["name"] == "trim_code_of_decks")
     assert row["min"] == row["max"] == benches.DEFAULT_TRIM
+
+
+def test_strobe_reads_every_checked_search_after_the_clk_pin():
+    commands = [benches.Command(), benches.Command(se=1, expect=0b101)]
+    lines = benches.strobe_checks(commands, 3.0, "late", "t")
+    assert f"meas tran tclk1 when v(clk)=half rise=1 from={benches.edge(1) - 1:.3f}n" in lines
+    assert "let strobe = tclk1 + 3.0e-9" in lines
+    wrong = next(line for line in lines if line.startswith("let wrong"))
+    assert "abs((t1_0 gt half) - 1)" in wrong and "abs((t1_1 gt half) - 0)" in wrong
+    assert not any("tclk0" in line for line in lines)
+
+
+def test_function_deck_strobes_every_search_at_3_ns():
+    deck = benches.function_deck()
+    assert deck.count("let strobe = ") == 26
+    assert 'echo "errors_3ns = $&errors_3ns"' in deck

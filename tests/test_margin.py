@@ -87,7 +87,7 @@ def test_at_supply_scales_levels_and_keeps_times():
 def test_supply_alters_move_every_supplied_source():
     lines = margin.supply_alters(1.62)
     assert "alter vdd_macro dc=1.62" in lines
-    assert "alter vdd_periphery dc=1.62" in lines
+    assert not any("vdd_periphery" in line for line in lines)
     assert any(line.startswith("alter @vclk[pulse] = [ 0 1.62 ") for line in lines)
     key = margin.KEY
     first, second = 1 - (key & 1), key & 1
