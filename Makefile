@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 # the speed of one alone, so sign-off runs one simulation per 4.6 GB, and no more than there are cores.
 JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4.6))))")
 
-.PHONY: all check levels benches function cell-sweep blocks mismatch-200 test signoff clean
+.PHONY: all check levels benches function cell-sweep blocks mismatch-200 crossings test signoff clean
 
 all: levels benches cam-seq function
 
@@ -39,6 +39,12 @@ blocks:
 MISMATCH_CORNERS ?= ff
 mismatch-200:
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples 200 -j $(JOBS) --out build/mismatch_200
+
+# Each block's shortest bench at the crossings of the supply, temperature and passive ranges.
+CROSSINGS := ff_low_supply,ss_high_supply,ss_passives_low,ff_passives_high
+crossings: cam-seq
+	$(SIGNOFF) sim benches/crossings.toml guard sense margin write_block power_gate_block --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings
 
 # CHECKS
 test:

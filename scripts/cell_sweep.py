@@ -82,7 +82,7 @@ def figure(text, name):
 
 def guard_mv(folder, lpd, wcmp):
     deck = (ROOT / "benches/guard.sp").read_text()
-    deck = deck.replace("0.42 / 0.5", f"0.42 / {lpd}")
+    deck = deck.replace("0.5 / 0.5", f"0.5 / {lpd}")
     process, vdd, temp = GUARD_CORNER
     head = f".lib {LIBRARY} {process}\n.include {sized_cell(folder, lpd, wcmp)}\n.temp {temp}\n"
     deck = deck.replace(".param vdd=1.8", head + f".param vdd={vdd}", 1)
