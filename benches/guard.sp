@@ -23,11 +23,11 @@ tran 5p 6.05n
 let vsg = v(ml) - v(xcell.x)
 meas tran vsg_recover find vsg at=6n
 
-* threshold of the same pulldown at 100 nA per square (the cell draws it 0.5/0.5)
+* threshold of the same pulldown at 100 nA per square (the cell draws it 0.6/0.45)
 * The pulldown's drain current is the current that vml sources into the line.
 dc vslb_src 0 2.0 2m
 let ipd = -i(vml)
-let ithr = 100e-9 * 0.5 / 0.5
+let ithr = 100e-9 * 0.6 / 0.45
 meas dc vx_at_thr find v(xcell.x) when ipd=ithr
 meas dc vml_level find v(ml) at=0
 

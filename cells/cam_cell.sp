@@ -19,8 +19,7 @@ xcp_db slb db x VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.126 as=0.126 
 
 * MATCH LINE PULLDOWN
 * High-Vt PMOS, long enough to hold the matched-cell guard at fs, hot; the line stops near |Vtp| above ground.
-* 0.5 um wide because the kit's ss section models the 0.42 um wide device at 0.40 to 0.54 um long with microamps of
-* off current, where every other section gives picoamps.
-xml_pd VSS x ml VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.075 as=0.075 pd=1.3 ps=1.3
+* Not 0.42 um wide: the kit's ss section gives that width near 0.5 um long microamps of off current.
+xml_pd VSS x ml VDD sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.45 ad=0.09 as=0.09 pd=1.5 ps=1.5  $ 250 mV fall in 0.84 ns at ss
 
 .ends cam_cell

@@ -82,16 +82,17 @@ def figure(text, name):
 
 def guard_mv(folder, lpd, wcmp):
     deck = (ROOT / "benches/guard.sp").read_text()
-    deck = deck.replace("0.5 / 0.5", f"0.5 / {lpd}")
+    deck = re.sub(r"(?m)^(let ithr = 100e-9 \* \S+) / \S+$", rf"\1 / {lpd}", deck)
     process, vdd, temp = GUARD_CORNER
-    head = f".lib {LIBRARY} {process}\n.include {sized_cell(folder, lpd, wcmp)}\n.temp {temp}\n"
-    deck = deck.replace(".param vdd=1.8", head + f".param vdd={vdd}", 1)
+    title, _, body = deck.partition("\n")
+    head = f".lib {LIBRARY} {process}\n.include {sized_cell(folder, lpd, wcmp)}\n.temp {temp}\n.param vdd={vdd}\n"
+    deck = f"{title}\n{head}{body}"
     return figure(run(folder, f"guard_{lpd}_{wcmp}", deck), "guard_mv")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--lengths", default="0.35,0.5,0.65")
+    parser.add_argument("--lengths", default="0.4,0.45,0.5")
     parser.add_argument("--widths", default="0.42,0.6,0.84")
     parser.add_argument("--out", default=str(ROOT / "build/cell_sweep"))
     args = parser.parse_args()

@@ -22,10 +22,24 @@ The 0.42 um wide device is wrong at ss from about 0.40 to 0.54 um long, with on 
 9 to 12 uA on either side. The tt, ff, fs and sf sections give smooth currents at every length we tried, and so
 does ss at 0.5 um width.
 
+The lower bin is not right at ss either. At 0.42/0.49999 um (where the parameter expression landed) it gives
+12.8 uA of on current at ss, -40 C, 1.62 V, more than tt gives at 0.42/0.5 um (10.5 uA), so the earlier ss
+figures rested on a pulldown that was too strong. The wider devices below give ss about 80% of tt's on current.
+
 ## Fix
 
-The pulldown is 0.5 um wide at 0.5 um long, inside one bin at every corner. At the other corners it gives 13 to 15%
-more on current than the 0.42 um device and about the same off current (fs at 85 C: 32 nA against 37 nA). After
-the change the guard bench's minimum rose from 218 to 237 mV (fs, 1.98 V, 85 C) and the sense bench at ss gave a
-threshold of 106.1 mV (both `signoff sim` runs of the commit that made the change). The guard deck's threshold
-current follows the new width.
+The pulldown is 0.6 um wide and 0.45 um long, in bins where every section gives smooth currents against width and
+length (we checked 0.55 to 0.65 um wide and 0.40 to 0.50 um long at all five sections). Hand runs of the row deck
+of the cell sweep (250 mV fall of a one-mismatch line at ss, 1.62 V, -40 C) and of the guard deck:
+
+| Pulldown (W/L, um) | 250 mV fall at ss (ps) | Guard at fs, 1.98 V, 85 C (mV) |
+|---|---|---|
+| 0.5/0.5 | 1,074 | 237 |
+| 0.6/0.5 | 924 | 244 |
+| 0.7/0.5 | 908 | 251 |
+| 0.6/0.45 | 842 | 232 |
+| 0.8/0.5 | 889 | 256 |
+
+The old 0.42/0.5 um device fell 250 mV in 620 ps at ss in the first cell sweep, with the strong lower bin. The
+guard deck's threshold current follows the new size. The cell sweep's guard deck had lost its model lines when the
+guard bench started taking them from signoff; it now puts them after the title line again.
