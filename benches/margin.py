@@ -109,6 +109,8 @@ def circuit(code, key=KEY, words=WORDS):
              "v(xarray.xword1.ml)", "v(xarray.xword0.xbit0.x)"] + [f"v(xarray.xword1.xbit{index}.x)" for index in range(16)]
     # The supplies start at their level, so the first time point does not couple a step into every node.
     lines += ["", ".ic v(vdd)={vdd} v(vddp)={vdd} v(vbuf)={vdd}"]
+    # At reltol 1e-3 msen at ss came 9 ps after a reltol 1e-5 run, and with a 1 ns step both words read wrong.
+    lines += [".option reltol=3e-4"]
     return lines + [".save " + " ".join(saved)]
 
 

@@ -309,7 +309,8 @@ def delay_deck():
     keys = [0x0000, 0xFFFF, 0x3C5A, 0x0000]
     commands = awake_start() + [Command(se=1, key=key, expect=match_vector(words, key)) for key in keys]
     stop = edge(len(commands) - 1) + 9.0
-    lines = harness("delay: clock edge to a valid match vector", commands, stop, setup=0.5)
+    lines = harness("delay: clock edge to a valid match vector", commands, stop, setup=0.5,
+                    extra="* msen at ss moved 55 ps between reltol 1e-3 and 1e-4\n.option reltol=1e-4")
     lines += ["", "* ARRAY", *array_ic(words), "", ".control", "run"]
     lines += vector_checks(run_block(commands))
     lines += ["let search_ns = 0"]

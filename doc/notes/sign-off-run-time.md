@@ -44,11 +44,30 @@ delay bench at ss in 365 s. A hand run of the function deck that `signoff sim` w
 and 1,189 s of analysis with the 0.1 ns limit. The sense figures (17 s and 53 s a sample) are from hand runs of
 one mismatch sample's deck, one at a time.
 
+## Read-in and the asleep decks
+
+- cam_cell gave its compare width and pulldown length as subcircuit parameters, so ngspice kept every binned model
+  card of those devices for each of the 256 cells. With the sizes written as numbers the whole macro reads in in
+  about 16 s instead of about 200 s (energy deck at tt: 57 s in all against 313 s). The same change moved the
+  pulldown into a bin that the kit's ss section models wrongly, which the note on the pulldown bin at ss covers;
+  the cell sweep writes its sizes into a copy of the cell.
+- The wake and retention decks now start with uic as well. The sequencer's named nets (state, reset stages, clock
+  gate enable, gclk, clamp, hdr_sleep) and the power gate's latch, bias and gate nodes start at their sleep levels,
+  and the flops are held by the reset from the first time point, so the header stays off.
+
+Check against an operating-point start, one run each of the same commit (85884b9) at ff, retention deck:
+
+| Start | Current, VDDP from 0 V (uA) | Current, VDDP from 0.9 V (uA) | VDDP at the window's start, second run (V) | Wall time (s) |
+|---|---|---|---|---|
+| operating point | 0.944 | 1.106 | 0.81 | 560 |
+| uic and sleep levels | 0.934 | 1.048 | 0.47 | 380 |
+
+The first run agrees within 1%. In the second, the periphery's nodes start at 0 V and share the charge of the
+decoupling, so VDDP starts the window lower and the current is 5% lower. Both are far below the 5 uA row. The wake
+deck at tt with the new start gave wake_ns = 21.44 ns, 0 wake errors and 0 sleep-entry errors in 304 s (`signoff
+sim` at 85884b9), where the operating-point start had taken 1,130 s and given 21.4 ns in the sign-off run of
+1de1682.
+
 ## Still open
 
-Each whole-macro run still costs about 200 s before its first time point, and the decks that start asleep still
-solve an operating point. In the first full run after these changes (commit 1de1682, four runs at a time on eight
-cores, about 110 minutes) the wake deck at sf spent about 30 minutes on its operating point and ran past its
-45-minute limit, so the wake bench now has 90 minutes. Starting those decks without an operating point needs
-initial conditions inside the sequencer's flops as well as the power gate. The check holds about 20,000 s of CPU
-time and would not finish in two hours on two cores.
+The function deck is now the long pole, at about 1,000 s a corner with its 0.1 ns step limit.
