@@ -1,33 +1,54 @@
-# Replica detector too slow at ss
+# Replica detector
 
-The replica match line has to fire msen while a one-mismatch word has fallen about 250 mV. Its own floor is |Vtp|
-above ground, about 1.0 V at tt and 1.25 V at sf, so a static inverter with a trip point near 0.9 V would often
-never trip. A detector has to see a fall of a few hundred mV from the top.
+The replica match line is a word of 16 cells stored as ones, every one comparing against the replica search line,
+which a 17th search-line driver pulls low on every search. The line falls from VDDP towards its floor, |Vtp| above
+ground, much faster than a word with one mismatch. The detector compares it with a reference NMOS of 0.98 times the
+input's width whose gate is on VDDP, through a PMOS mirror, and trips when the line has fallen a few hundred mV. The
+msen latch sets on the trip, cuts the detector off and holds msen until eval falls, and a two-stage driver carries
+msen to the 16 sense amplifiers.
+
+A static inverter can't trip near the top of a line whose floor is 1.0 V at tt and 1.25 V at sf, so the detector has
+to see a fall of a few hundred mV from the top. Its trip drop follows the process (about 250 mV at ff and 400 mV at
+ss in the block runs below), and the trim code takes up the rest.
+
+## Figures
+
+Margin bench at each corner and delay bench at ss, commit of this note (16 pulldowns on the replica search line,
+trim code 2), against the same benches with 4 pulldowns at c3dee7a.
+
+| Corner | msen_ns | f_mv | t_mv | f_minus_t_mv | t_minus_d_mv | margin_mv | trim_code |
+|---|---|---|---|---|---|---|---|
+| tt | 0.993 | 346 | 144 | 203 | 182 | 384 | 2 |
+| ss | 1.852 (2.686 with 4) | 266 (319) | 115 | 151 (204) | 147 | 298 (351) | 2 |
+| ff | 0.779 | 461 | 165 | 296 | 212 | 508 | 2 |
+| fs | 1.179 | 340 | 131 | 209 | 166 | 375 | 2 |
+| sf | 0.897 | 374 | 164 | 211 | 206 | 417 | 2 |
+
+The search delay at ss went from 3.475 ns to 2.666 ns (delay bench at ss).
 
 ## What we tried
 
-Figures are from the margin deck (benches/margin.py, search_deck at code 2) and the delay bench, schematic.
+Figures in this list before the last two items are from the margin deck and the delay bench of earlier commits,
+with the cell's pulldown in the kit's ss bins that are now known to be wrong (see the note on the match-line
+pulldown in a broken bin at ss).
 
 1. A ratioed NMOS-input stage with a PMOS load on during evaluate. Its trip moved from 100 mV to beyond the line's
-   floor over the corners (DC sweeps at the five corners), because the NMOS/PMOS ratio follows the process skew, and
-   at ff and fs its low level sat above the next inverter's threshold. Dropped before any whole-macro run.
-2. An NMOS against a mirrored NMOS reference of 0.93 to 0.95 times its width. The NMOS/NMOS ratio follows the
-   process, and the trip drop came to 170 to 380 mV over the corners. With one far-end pulldown on the replica line
-   msen came 1.6 ns after the edge at tt, and the search delay at ss was 5.4 ns against 3.0 ns.
-3. The same with a latch on msen that also cuts the detector off once it has fired, and two pulldowns on the line.
-   msen moved to 3.5 ns at ss; the detector was still 1.1 ns from a 200 mV fall of the line to its trip, because its
-   input device loaded the line with 14 fF of gate and the trip sat about 300 mV down.
-4. A smaller input device (0.84/1), a 0.98 ratio and four pulldowns, so the replica reaches the trip while a
-   one-mismatch word has fallen about a quarter as far. msen at ss came 2.15 ns after the edge, and with a larger
-   hold latch and output stage in the sense amplifier the delay bench gave 2.96 ns at ss.
-
-We kept the fourth. Its margin to the 3.0 ns row is small, and the detector's trip still moves with the process,
-which the trim code has to take up.
-
-## What this means for faults
-
-Two slips planted in a copy did not move the margin rows at tt: swapping the detector's input and reference widths
-(msen 1.11 ns against 1.14 ns), and wiring all 16 replica cells to the replica search line (msen 0.98 ns, f 302 mV
-against 337 mV, margin still 390 mV). The detector and the msen latch and driver take most of the time from the
-replica's fall to msen, so the replica line's own speed matters less than its name suggests. The planted circuit
-fault went to the cell instead (standard-Vt compare devices), which the guard bench catches.
+   floor over the corners, because the NMOS/PMOS ratio follows the process skew, and at ff and fs its low level sat
+   above the next inverter's threshold. Dropped before any whole-macro run.
+2. An NMOS against a mirrored NMOS reference of 0.93 to 0.95 times its width, with one far-end pulldown. The trip
+   drop came to 170 to 380 mV over the corners and the search delay at ss was 5.4 ns.
+3. The same with a latch on msen that also cuts the detector off once it has fired, and two pulldowns.
+4. A smaller input device (0.84/1), a 0.98 ratio and four pulldowns. The search delay at ss was 2.96 ns with the
+   wrong ss bin and 3.475 ns with the pulldown out of it.
+5. An equal NMOS pair against a reference node precharged with the line and kicked about 150 mV down by a small
+   capacitor at the start of evaluate. It failed in block runs at ss. At 1.62 V and -40 C the PMOS mirror needs
+   about 1.1 V of source-gate voltage, so its gate sat within 30 mV of the tail and the pair worked in triode with
+   no gain. The tail's rise at enable coupled through the reference input's gate into the floating reference and
+   cancelled most of the kick. With the output held low while off, the pair and the mirror conducted from VDDP into
+   the reset device through the whole precharge. Dropped before any whole-macro run.
+6. Sizing inside the mirror detector (input length 0.5 to 1 um, mirror width 1 to 4.5 um and length up to 0.5 um,
+   ratio 0.9 to 0.98, a lower threshold for the next inverter) moved the block's trip time at ss by at most 40 ps,
+   and a longer mirror made it slower, because the mirror's PMOS has little overdrive at ss.
+7. More pulldowns on the replica search line. The trip drop at ss, about 400 mV, is near the floor, so with 4
+   pulldowns the line reached it only in the slow tail of its fall. With 16, msen at ss came 0.83 ns earlier in the
+   margin bench while f - T stayed at 151 mV or more at every corner. This is the design now.
