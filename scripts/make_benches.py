@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Write the whole-macro ngspice decks from their command sequences: function, wake (with the sleep entry), delay,
-energy, retention."""
+energy, retention, setup and hold."""
 
 import dataclasses
 import sys
@@ -373,8 +373,112 @@ def retention_deck():
     return finish(lines)
 
 
+# SETUP AND HOLD
+SETUP = 0.5  # ns before the clk pin's rising edge, every command input
+SLEEP_SETUP = 1.0  # ns; sleep also passes the clock gate's latch
+HOLD = 0.3  # ns after the edge, every input
+# The input buffers (buf_2) and the clock's (clkbuf_4) differ in delay, which at ss moved the pins' windows up to
+# 0.054 ns earlier and 0.020 ns later than the sources'. The sources open later and close earlier by these margins,
+# so that no pin gets more than its stated window; the deck prints what each pin really had.
+SOURCE_SETUP_MARGIN = 0.07  # ns
+SOURCE_HOLD_MARGIN = 0.03  # ns
+SETUP_HOLD_WRITES = ((3, 0x1234), (9, 0xEDCB))  # the complement addresses 12 and 6 keep their stored words
+INNER_CLOCKS = ["v(xdut.lclk)", "v(xdut.wclk)", "v(xdut.eval)", "v(xdut.wr)"] \
+    + [f"v(xdut.wl{address})" for address, _ in SETUP_HOLD_WRITES]
+
+
+def window_waves(commands, hold=HOLD):
+    """Each input carries its command's value from its setup before the edge to the hold after it, and the complement
+    of that value outside the window; the complement moves to the next command's at the falling edge between."""
+    names = ["sleep", "se", "we"] + [f"key{i}" for i in range(BITS)] + [f"addr{i}" for i in range(4)] \
+        + [f"wdata{i}" for i in range(BITS)]
+    values = []
+    for command in commands:
+        value = {"sleep": command.sleep, "se": command.se, "we": command.we}
+        value |= {f"key{i}": bit(command.key, i) for i in range(BITS)}
+        value |= {f"addr{i}": bit(command.addr, i) for i in range(4)}
+        value |= {f"wdata{i}": bit(command.wdata, i) for i in range(BITS)}
+        values.append(value)
+
+    # The reset and wake edges see plain inputs, because a high sleep there would keep the clock gate shut.
+    ramp = EDGE / 2
+    waves = {name: [(0.0, values[0][name])] for name in names}
+    settled = edge(FIRST_COMMAND - 1) + hold
+    for index in range(FIRST_COMMAND, len(commands)):
+        for name in names:
+            level = values[index][name]
+            setup = SLEEP_SETUP if name == "sleep" else SETUP
+            start = settled if index == FIRST_COMMAND else edge(index) - PERIOD / 2
+            waves[name].append((start - ramp, 1 - level))
+            waves[name].append((edge(index) - setup + SOURCE_SETUP_MARGIN - ramp, level))
+            waves[name].append((edge(index) + hold - SOURCE_HOLD_MARGIN - ramp, 1 - level))
+    return waves
+
+
+def window_checks(commands, names, hold=HOLD):
+    """The setup and hold that each input really had at the macro's pins, the worst of each over every window."""
+    lines = ["let setup_ns = 0", "let sleep_setup_ns = 0", "let hold_ns = 0"]
+    for index in range(FIRST_COMMAND, len(commands)):
+        lines.append(f"meas tran edge{index} when v(clk)=half rise=1 from={edge(index) - 1:.3f}n")
+        for name in names:
+            setup = SLEEP_SETUP if name == "sleep" else SETUP
+            figure = "sleep_setup_ns" if name == "sleep" else "setup_ns"
+            lines.append(f"meas tran in{index}_{name} when v({name})=half cross=1 from={edge(index) - setup - 0.4:.3f}n")
+            lines.append(f"meas tran out{index}_{name} when v({name})=half cross=1 from={edge(index) + hold - 0.25:.3f}n")
+            lines.append(f"let {figure} = max({figure}, (edge{index} - in{index}_{name}) * 1e9)")
+            lines.append(f"let hold_ns = max(hold_ns, (out{index}_{name} - edge{index}) * 1e9)")
+    return lines
+
+
+def reopen_checks(commands):
+    """How long after eval (searches) or the written word's WL (writes) falls the input latches reopen."""
+    lines = ["let reopen_ns = 10"]
+    for index in range(FIRST_COMMAND, len(commands)):
+        command = commands[index]
+        if command.we:
+            ends, clock = f"v(xdut.wl{command.addr})", "v(xdut.wclk)"
+        elif command.se:
+            ends, clock = "v(xdut.eval)", "v(xdut.lclk)"
+        else:
+            continue
+        lines.append(f"meas tran ends{index} when {ends}=half fall=1 from={edge(index):.3f}n")
+        lines.append(f"meas tran opens{index} when {clock}=half fall=1 from={edge(index):.3f}n")
+        lines.append(f"let reopen_ns = min(reopen_ns, (opens{index} - ends{index}) * 1e9)")
+    return lines
+
+
+def setup_hold_deck():
+    """Two writes, then searches with 0, 1 and 16 mismatches, every input valid only inside its window. msen must
+    pulse on the searches alone, so a command taken from outside its window shows even on a write."""
+    words = stored_words()
+    after = list(words)
+    commands = awake_start()
+    for address, value in SETUP_HOLD_WRITES:
+        commands.append(Command(we=1, addr=address, wdata=value))
+        after[address] = value
+    first, second = (value for _, value in SETUP_HOLD_WRITES)
+    keys = [first, first ^ 1, second, words[14]]
+    commands += [Command(se=1, key=key, expect=match_vector(after, key)) for key in keys]
+    stop = edge(len(commands) - 1) + 9.0
+    waves = window_waves(commands)
+    lines = harness("setup and hold: every input valid only inside its window", commands, stop,
+                    extra=".save " + " ".join(f"v({name})" for name in waves) + " " + " ".join(INNER_CLOCKS))
+    sources = {f"v{name} {name}_src 0 ": name for name in waves}
+    for number, line in enumerate(lines):
+        for prefix, name in sources.items():
+            if line.startswith(prefix):
+                lines[number] = prefix + pwl(waves[name])
+    lines += ["", "* ARRAY", *array_ic(words), "", ".control", "run"]
+    lines += vector_checks(run_block(commands)) + msen_checks(commands) + window_checks(commands, list(waves))
+    lines += reopen_checks(commands)
+    lines += ['echo "errors = $&errors"', 'echo "msen_errors = $&msen_errors"', 'echo "setup_ns = $&setup_ns"',
+              'echo "sleep_setup_ns = $&sleep_setup_ns"', 'echo "hold_ns = $&hold_ns"', 'echo "reopen_ns = $&reopen_ns"']
+    return finish(lines)
+
+
 DECKS = {"function": function_deck, "wake": wake_deck, "delay": delay_deck,
-         "energy": energy_deck, "retention": retention_deck}
+         "energy": energy_deck, "retention": retention_deck,
+         "setup_hold": setup_hold_deck}
 
 
 def main(names):

@@ -51,14 +51,14 @@ def cam16x16():
     lines = [HEAD + f".subckt cam16x16 {' '.join(ports)}", "", "* SEQUENCER",
              "xseq clk rst_n sleep se we gclk clamp hdr_sleep ready VDD VSS cam_seq",
              "xpower hdr_sleep VDD VDDP VSS power_gate",
-             "xphase gclk se we clamp lclk pre_n eval wr clr VDDP VSS phase_gen", "", "* SEARCH LINES"]
+             "xphase clk gclk se we clamp lclk wclk pre_n eval wr clr VDDP VSS phase_gen", "", "* SEARCH LINES"]
     lines += [f"xsl{bit} key{bit} lclk eval clamp sl{bit} slb{bit} VDDP VSS sl_driver" for bit in range(BITS)]
     lines += ["", "* REPLICA", "* The 17th driver has its key tied low, so its line falls on every search.",
               "xslr VSS lclk eval clamp rsl rslb VDDP VSS sl_driver",
               "xreplica rsl pre_n eval trim0 trim1 trim2 msen VDD VDDP VSS replica_ml",
               "crslb rslb VSS 14f  $ the unused line of the replica pair, loaded as a column", "", "* WRITE"]
-    lines += [f"xwd{bit} wdata{bit} lclk wr bl{bit} blb{bit} VDDP VSS write_driver" for bit in range(BITS)]
-    lines += ["xdec addr0 addr1 addr2 addr3 lclk wr clamp " + " ".join(names("wl", WORDS)) + " VDDP VSS wl_decoder", "", "* ARRAY"]
+    lines += [f"xwd{bit} wdata{bit} wclk wr bl{bit} blb{bit} VDDP VSS write_driver" for bit in range(BITS)]
+    lines += ["xdec addr0 addr1 addr2 addr3 wclk wr clamp " + " ".join(names("wl", WORDS)) + " VDDP VSS wl_decoder", "", "* ARRAY"]
     lines += ["xarray VDD VDDP VSS " + " ".join(search_pairs() + bit_pairs() + names("wl", WORDS)) + " pre_n msen clr clamp "
               + " ".join(names("match", WORDS)) + " cam_array"]
     lines += ["", "* SUPPLY WIRES", "* VDDP wiring estimate over the periphery.", "cvddp VDDP VSS 20f", "", ".ends cam16x16", ""]

@@ -44,6 +44,11 @@ restores the lines.
 | hold of every input after the rising edge | 0.3 ns |
 | output load | 10 fF |
 
+These windows are what the setup and hold bench drives. Every input carries its value only from its setup before
+the clk pin's edge to 0.3 ns after it, and the complement outside, through writes and searches with 0, 1 and 16
+mismatched bits. The input latches close on a clock taken from the clk pin, about 0.2 ns after the pin at ss, and
+reopen only after the cycle's evaluate and write phases have ended.
+
 ## Trim
 
 The trim code sets a load on the replica match line and so the time at which the sense amplifiers fire. It is
