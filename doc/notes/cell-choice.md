@@ -33,3 +33,13 @@ L = 0.4 and 0.45 um gave a negative fall time. In those runs the line could not 
 1.39 V with the precharge device still on and all 15 matched pulldowns off by the guard bench's own measure. The
 guard bench at the same sizes read 190 and 206 mV, so the DC threshold and the transient disagree inside that model
 bin. We did not use a length between 0.35 and 0.5 um for that reason.
+
+## Second choice, after the pulldown moved
+
+The pulldown later became 0.6/0.45 um (see the note on the pulldown bin at ss), which raised the guard to 232 mV.
+We spent part of that on the compare devices, which load the search lines and the compare nodes that every search
+restores. At 0.6 um the guard bench gives 205 mV at fs, 1.98 V, 85 C, and the energy bench at tt gave 7.50 pJ
+against 8.16 pJ with 0.84 um, both `signoff sim` runs on the macro with the smaller sense amplifier, the replica
+with 16 pulldowns and the early input clock merged. The low-Vt device is smooth in width from 0.42 to 0.84 um at
+every section of the kit (hand operating points), so 0.6 um is not near a bin edge of the kind that broke the
+pulldown.
