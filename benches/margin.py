@@ -85,7 +85,8 @@ def circuit(code, key=KEY, words=WORDS):
              "* CLOCK AND COMMAND", "* gclk rises at 5 and 15 ns; se is held high, we and clamp low.",
              source_line("vclk", key), "xbuf_clk gclk_src 0 0 vbuf vbuf gclk sky130_fd_sc_hd__clkbuf_4",
              source_line("vse", key), "xbuf_se se_src 0 0 vbuf vbuf se sky130_fd_sc_hd__buf_2",
-             "xphase gclk se 0 0 lclk pre_n eval wr clr vddp 0 phase_gen", "", "* SEARCH LINES",
+             "* The macro's clk pin and gclk are one node here, as no clock gate stands between them.",
+             "xphase gclk gclk se 0 0 lclk wclk pre_n eval wr clr vddp 0 phase_gen", "", "* SEARCH LINES",
              "* The inverted key for the first search, the key from 11 ns for the second."]
     for index in range(16):
         lines.append(source_line(f"vkey{index}", key))
