@@ -147,6 +147,172 @@ Second review
      - Fixed. phase_gen drives clr = gclk and se and we, which resets every hold latch.
      - wake bench: a write with a search after a matching search, then an idle cycle, both expecting zeros
 
+Review of the first cut
+-----------------------
+
+A reading of the first cut (its netlists, benches, configuration, a clean-clone run and hand runs at ss) gave cases
+R14 to R24. R22 belongs to the model and is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R14
+     - The input latches closed 0.8 to 1.1 ns after the clk pin at ss against a stated hold of 0.3 ns.
+     - serious
+     - The input latches close on lclk, formed from the clk pin, and reopen after evaluate and the write phase
+       (early latch clock, read below as I1 and I2). The data and address latches take wclk, on write cycles
+       only.
+     - setup and hold bench (setup_hold_errors, setup_hold_hold_ns, setup_hold_setup_ns) at every corner;
+       doc/notes/input-hold.md
+   * - R15
+     - The one replica detector had no mismatch budget.
+     - serious
+     - SEE_R15
+     - combined mismatch bench (mismatch_f_minus_t_mv, mismatch_t_minus_d_mv); doc/notes/replica-detector.md
+   * - R16
+     - The margin deck fed VDDP from an ideal source.
+     - serious
+     - The margin, mismatch and model decks take VDDP through power_gate with its decoupling, and the margin bench
+       prints the VDDP droop from the end of precharge to msen (vddp_droop_mv, 7.5 mV at tt).
+     - margin bench at every corner
+   * - R17
+     - Search energy 9.29 pJ against 8 pJ, with no room for layout.
+     - serious
+     - SEE_R17
+     - energy bench; make energy-split and doc/notes/energy-split.md
+   * - R18
+     - Search delay 2.955 ns at ss with 45 ps to spare. Once the cell's pulldown left the kit's broken ss bin the
+       same design gave 3.475 ns.
+     - serious
+     - SEE_R18
+     - delay bench at ss and tt
+   * - R19
+     - Vectors were read 8.5 ns after the edge only.
+     - minor
+     - The function bench also reads every search 3.0 ns after the clk pin's own crossing, as the project row
+       search_errors_at_3ns at every corner.
+     - function bench
+   * - R20
+     - The README quoted a run without the wake figure at sf.
+     - minor
+     - The README and the datasheet quote one run with every corner, named by its commit.
+     - wake bench at sf in that run
+   * - R21
+     - A 1 ns step limit flipped a decision at ss.
+     - minor
+     - Reproduced on the margin search deck at ss. At reltol 1e-3 and a 1 ns limit msen came 145 ps late and
+       both words read wrong; at reltol 1e-4 the same limit read both right. The margin decks run at reltol 3e-4
+       (msen within 4 ps of reltol 1e-5) and the delay deck at 1e-4.
+     - doc/notes/solver-accuracy.md; margin and delay benches
+   * - R22
+     - The model takes its timing from the run it is compared with.
+     - serious
+     - Open, with the model's own work.
+     - listed in signoff/pending
+   * - R23
+     - Sign-off cost about 20,000 s of CPU.
+     - serious
+     - Sizes are numbers in every netlist (the macro reads in in 16 s instead of 200 s), and the wake and
+       retention decks start with uic from the sleep state. The run time table below is from the final run.
+     - doc/notes/sign-off-run-time.md; rusage in every whole-macro deck
+   * - R24
+     - The mismatch of the cells and the replica was in no row.
+     - serious
+     - The combined mismatch bench varies every device of the margin deck together, with the threshold from the
+       sense deck under a seed of its own, 30 samples at tt, ss, ff and fs.
+     - mismatch_f_minus_t_mv, mismatch_t_minus_d_mv (3 sigma); make mismatch-200
+
+Two findings of our own came with this work:
+
+- The cell's pulldown (pfet_01v8_hvt 0.42/0.5 um) sat in kit bins whose ss section is wrong, once too leaky and
+  once too strong, so every earlier ss figure of the array was optimistic. It is now 0.6/0.45 um
+  (doc/notes/pulldown-bin-at-ss.md).
+- The cell sweep's guard deck had lost its model lines (doc/notes/pulldown-bin-at-ss.md).
+
+Early latch clock
+-----------------
+
+The fix of R14 changed the plan, so it was read before it was built by a reviewer who had only the specification,
+the plan, the earlier reviews and the proposal. The reviewer sized the proposal in hand decks (files under the
+review's own folder, not kept in the project) and found no serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - I1
+     - With eval, wr, clr, pre and lclk formed from the clk pin, the pin carries about 17 fF in sleep. At ff and
+       100 MHz its driver supplies 3.4 uA against 0.5 uA before, which the retention row (the macro's VDD) does
+       not see.
+     - minor
+     - Kept, and stated in the datasheet and the input hold note. The macro's own sleep current did not change
+       (0.88 against 0.87 uA in the reviewer's deck).
+     - retention bench; doc/notes/input-hold.md
+   * - I2
+     - The data and address latches close on wclk, 0.47 ns after the pin at ss, and hold 0.3 ns only through
+       their input inverter's delay, about 50 ps of margin in the reviewer's decks.
+     - minor
+     - SEE_I2
+     - setup and hold bench at every corner
+
+Replica detector against a floating reference
+---------------------------------------------
+
+A detector that compares the replica line with a reference precharged and floating with it was proposed for R15
+and R18 and read the same way. The reviewer ran the designer's draft against the first cut's detector on one
+bench. The draft was dropped in block runs for the same reasons before the reading came back, and is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The kick of the reference was undone by the input device's channel charge when the tail turned on (at fs
+       the reference was back at VDDP when msen latched), so the offset was set by devices, not by a capacitor
+       ratio.
+     - serious
+     - Draft dropped.
+     - doc/notes/replica-detector.md (item 5)
+   * - D2
+     - At ss the mirror's PMOS needs about 1.1 V, so the input pair sat in triode and msen came only 0.245 ns
+       earlier.
+     - serious
+     - Draft dropped. msen was brought forward by 16 pulldowns on the replica search line instead.
+     - delay bench at ss
+   * - D3
+     - A 90 mV VDDP droop held through evaluate delayed msen by 1.23 ns at ss.
+     - serious
+     - Draft dropped. The margin deck now runs VDDP through power_gate (R16).
+     - margin bench (vddp_droop_mv)
+   * - D4
+     - The kick raced the replica line whichever gate drove it.
+     - minor
+     - Draft dropped.
+     - none
+   * - D5
+     - Trim codes 0 to 7 move msen by about 40 ps, against a detector lag of 0.25 to 1.29 ns over corners, for
+       the draft and for the first cut's detector alike.
+     - minor
+     - Open. The trim code stays at 2 at every corner because code 0 already reads correctly; the trim's range
+       belongs with the model's work on trim (R22).
+     - margin bench (trim_code_of_decks)
+
 Run time
 --------
 
