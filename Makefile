@@ -30,6 +30,11 @@ function: cam-seq
 cell-sweep:
 	$(PYTHON) scripts/cell_sweep.py
 
+# Energy of the energy bench's search by block, at tt
+.PHONY: energy-split
+energy-split: cam-seq
+	$(PYTHON) scripts/energy_split.py
+
 blocks:
 	for deck in write_block power_gate_block; do \
 	  for corner in tt ss ff fs sf; do $(PYTHON) benches/blocks/run_block.py benches/blocks/$$deck.sp $$corner || exit 1; done; \
