@@ -2,15 +2,33 @@
 
 The match sense amplifier is a StrongARM latch whose inputs are the floating match line and a floating reference node, both precharged to VDDP. The line input is 2.1 um wide and the reference input 1.47 um, and that 0.7 ratio sets the threshold. The sense bench finds it by bisection on a line of 16 cells and the 9 fF wire estimate.
 
+The input pair and the reference set the threshold and most of its offset, so they kept their sizes when the rest was cut for energy. The tail is 2.5 um, the resets and the equaliser are at the minimum width, the latch is 1.5 um (NMOS) and 0.75 um (PMOS) at 0.25 um long, and the hold latch devices that hit_n and miss_n drive are 1.2 um on both sides, so the two outputs see the same load.
+
 | Corner | Threshold (mV) |
 |---|---|
-| tt, 1.8 V, 25 C | 123 |
-| ss, 1.62 V, -40 C | 98 |
-| ff, 1.98 V, 85 C | 144 |
-| fs, 1.62 V, 85 C | 115 |
-| sf, 1.98 V, -40 C | 138 |
+| tt, 1.8 V, 25 C | 124 |
+| ss, 1.62 V, -40 C | 101 |
+| ff, 1.98 V, 85 C | 142 |
+| fs, 1.62 V, 85 C | 117 |
+| sf, 1.98 V, -40 C | 134 |
 
-The sigma from 30 mismatch samples at tt is 12.9 mV. The threshold follows the overdrive of the input pair, so it rises with the supply.
+These are from the sense bench's deck run by hand at each corner's section of the kit library, with the cells of
+commit c577a81. The sizes before the energy cut gave 123, 98, 144, 115 and 138 mV. The sigma from 30 mismatch
+samples at tt is 14.6 mV (sense bench, commit c577a81), against 12.9 mV when this note was first written. The
+threshold follows the overdrive of the input pair, so it rises with the supply.
+
+## Energy
+
+A hand deck (one line of 16 cells with its precharge and the amplifier, msen from a source through 100 ohm, a match
+decision and then a line pulled by all 16 cells, 10 fF on match) gives the charge of each cycle at tt. Both rows
+are on the cells of commit 7f91a09.
+
+| Sizes | VDDP, missing line (fJ) | msen gate (fJ) | msen to match rising (ps) | msen to match falling (ps) |
+|---|---|---|---|---|
+| before (4 um tail, 2 um latch, 2.5 um hold latch) | 163 | 31 | 298 | 286 |
+| now | 114 | 22 | 299 | 271 |
+
+The whole-macro figures are in the note on the search energy by block.
 
 ## Failures met on the way
 
@@ -19,6 +37,8 @@ The sigma from 30 mismatch samples at tt is 12.9 mV. The threshold follows the o
 - **MIM reference against corners.** A MIM reference capacitor moved with the kit's capacitance corners (11%) while the line did not, and the threshold spread from 75 mV at ss to 177 mV at ff. A gate capacitor (nfet, 2.0 by 0.6 um) tracks the input devices instead and gives 98 to 144 mV.
 - **Hysteresis from the hold latch.** With hit_n and miss_n driving the upper NMOS of the hold latch's stacks, the gate load on each side depended on the stored state. A line that fell 180 mV was read as a match after a match, and as a mismatch after a clear. Both now drive the NMOS next to VSS, and two back-to-back decisions agree in all four orders at tt and ss.
 - **Floating tail.** The tail node used to float between decisions, so its starting level, and the kick, depended on the previous cycle. It is now reset to VDDP while msen is low.
+- **Latch too small for the offset.** In the first energy cut the latch was 1.0 um (NMOS) and 0.5 um (PMOS) with a 2.0 um tail and a hold latch of 1.0 and 1.2 um. The sense bench gave a sigma of 19.8 mV from 30 samples at tt, at the 20 mV row (run on the cells of commit 7f91a09 with that amplifier, never committed). At 1.5 and 0.75 um, with a 2.5 um tail so that the decision is no slower, the sigma is 14.6 mV.
+- **Unequal hold latch load.** That first cut also gave hit_n 2.0 um and miss_n 2.4 um of hold latch gate, which trades one output edge against the other and moves the threshold. Both sides are 1.2 um now.
 
 ## Notes for the row
 
