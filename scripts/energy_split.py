@@ -40,7 +40,7 @@ BLOCKS = [("cells", "array cells", 256), ("ml_precharge", "ml_precharge", 16), (
           ("wl_decoder", "wl_decoder", 1), ("phase_gen", "phase_gen", 1), ("power_gate", "power_gate", 1),
           ("vddp_wire", "VDDP wire", 1), ("cam_seq", "cam_seq", 1), ("clocks", "clock gate", 1)]
 
-# The settings that sign-off's own runs use. Without them the macro was still reading in after 5 minutes.
+# The settings that sign-off's own runs use. Without them the macro was still reading in after 3 minutes.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")

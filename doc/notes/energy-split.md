@@ -75,5 +75,6 @@ Vector errors were 0 in all three runs.
   block sits behind a 0 V source the supply node touches sources only. The first run stopped with "KLU mode cannot
   create a new element" and then ran out of memory. The copy now puts a 1 fF capacitor from the supply node to
   ground, which draws nothing from a constant supply.
-- **Slow read-in.** Without sign-off's ngspice settings (ng_nomodcheck, ngbehavior=hsa and others) the deck was still reading in
-  after 5 minutes. The script's .spiceinit now sets what sign-off sets.
+- **Slow read-in.** Without sign-off's ngspice settings (ng_nomodcheck, ngbehavior=hsa and others) the deck was
+  still reading in after 3 minutes on a loaded machine, where sign-off's own energy run reads in within a minute.
+  The script's .spiceinit now sets what sign-off sets.
