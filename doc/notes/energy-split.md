@@ -30,43 +30,42 @@ The VDDP blocks sum to the header's output, so the rows add up to the macro supp
 ## Results
 
 Every column is a run of `python3 scripts/energy_split.py` at tt (1.8 V, 25 C). At commit 7f91a09 the energy
-bench gave 9.2862 pJ and the split 9.286 pJ, and at commit c577a81 the bench gave 8.3167 pJ and the split
-8.316 pJ, so the split deck is the same circuit as the bench. Commit c3dee7a carries the 0.6/0.45 um cell pulldown
-and the sense amplifier of 7f91a09, and c577a81 adds the smaller sense amplifier to it. The c3dee7a column is the
-script run in a clean export of that commit, which does not hold the script itself, and its energy bench was not
-run apart from it.
+bench gave 9.2862 pJ and the split 9.286 pJ, so the split deck is the same circuit as the bench. The second column
+is commit 33a7821 (0.6 um compare devices and a 0.6/0.45 um pulldown, the sense amplifier of 7f91a09), run in a
+clean export of that commit with the script copied in. The third is this change on top of 33a7821, where the
+energy bench gave 7.9094 pJ, under the 8 pJ row and above the 7.0 pJ aim.
 
-| Block | Count | 7f91a09 (pJ) | c3dee7a (pJ) | c577a81 (pJ) |
+| Block | Count | 7f91a09 (pJ) | 33a7821 (pJ) | smaller sense amplifier (pJ) |
 |---|---|---|---|---|
-| array cells | 256 | 0.008 | 0.198 | -0.156 |
-| ml_precharge | 16 | 0.330 | 0.353 | 0.356 |
-| match_sa | 16 | 2.635 | 2.675 | 1.891 |
-| replica_ml | 1 | 0.973 | 0.963 | 0.807 |
-| sl_driver | 17 | 3.598 | 3.640 | 3.702 |
-| write_driver | 16 | 0.433 | 0.442 | 0.425 |
-| wl_decoder | 1 | 0.060 | 0.063 | 0.058 |
-| phase_gen | 1 | 1.049 | 1.055 | 1.045 |
-| power_gate | 1 | 0.006 | 0.070 | -0.003 |
-| VDDP wire | 1 | 0.000 | 0.001 | 0.000 |
-| cam_seq | 1 | 0.091 | 0.092 | 0.089 |
-| clock gate | 1 | 0.103 | 0.104 | 0.101 |
-| sum of the blocks | | 9.286 | 9.656 | 8.316 |
-| macro supply (search_pj) | | 9.286 | 9.656 | 8.316 |
+| array cells | 256 | 0.008 | 0.025 | -0.147 |
+| ml_precharge | 16 | 0.330 | 0.346 | 0.351 |
+| match_sa | 16 | 2.635 | 2.714 | 1.885 |
+| replica_ml | 1 | 0.973 | 0.979 | 0.828 |
+| sl_driver | 17 | 3.598 | 3.248 | 3.278 |
+| write_driver | 16 | 0.433 | 0.430 | 0.422 |
+| wl_decoder | 1 | 0.060 | 0.060 | 0.058 |
+| phase_gen | 1 | 1.049 | 1.050 | 1.045 |
+| power_gate | 1 | 0.006 | 0.012 | -0.002 |
+| VDDP wire | 1 | 0.000 | 0.000 | 0.000 |
+| cam_seq | 1 | 0.091 | 0.091 | 0.089 |
+| clock gate | 1 | 0.103 | 0.103 | 0.101 |
+| sum of the blocks | | 9.286 | 9.058 | 7.909 |
+| macro supply (search_pj) | | 9.286 | 9.058 | 7.909 |
 
 Vector errors were 0 in all three runs.
 
 ## What the split shows
 
-- sl_driver is 44% of the search, 3.6 to 3.7 pJ against the plan's 2.4 pJ for the search lines and compare nodes.
+- sl_driver is the largest block, 3.2 to 3.6 pJ against the plan's 2.4 pJ for the search lines and compare nodes.
   The split does not separate the lines from the key latches and driver chains inside the block.
 - phase_gen costs 1.05 pJ. Among its loads, pre_n drives 33 precharge devices (16 lines, 16 references and the
   replica line).
-- The smaller sense amplifier takes 0.78 pJ off match_sa and 0.16 pJ off replica_ml, whose msen driver now sees
+- The smaller sense amplifier takes 0.83 pJ off match_sa and 0.15 pJ off replica_ml, whose msen driver now sees
   0.6 of the tail load.
-- The array cells' row moved from 0.198 to -0.156 pJ between c3dee7a and c577a81 although the array did not change,
-  and power_gate's from 0.070 to -0.003 pJ. A negative row is charge returned to the supply within the window. We
-  have not traced these two, so the saving we claim for the sense amplifier is the 0.94 pJ of its own rows, not
-  the 1.34 pJ between the totals.
+- The array cells' row fell from 0.025 to -0.147 pJ with the smaller sense amplifier although the array did not
+  change (the same happened on commit c3dee7a, 0.198 to -0.156 pJ). A negative row is charge returned to the
+  supply within the window. We have not traced it, so the saving we claim for the sense amplifier is the 0.98 pJ
+  of its own rows, not the 1.15 pJ between the totals.
 - The match lines cost 0.35 pJ against the plan's 0.8 pJ. We have not looked into the difference.
 
 ## Failures met on the way

@@ -9,13 +9,13 @@ The input pair and the reference set the threshold and most of its offset, so th
 | tt, 1.8 V, 25 C | 124 |
 | ss, 1.62 V, -40 C | 101 |
 | ff, 1.98 V, 85 C | 142 |
-| fs, 1.62 V, 85 C | 117 |
+| fs, 1.62 V, 85 C | 119 |
 | sf, 1.98 V, -40 C | 134 |
 
-These are from the sense bench's deck run by hand at each corner's section of the kit library, with the cells of
-commit c577a81. The sizes before the energy cut gave 123, 98, 144, 115 and 138 mV. The sigma from 30 mismatch
-samples at tt is 14.6 mV (sense bench, commit c577a81), against 12.9 mV when this note was first written. The
-threshold follows the overdrive of the input pair, so it rises with the supply.
+These are from the sense bench's deck run by hand at each corner's section of the kit library, with these sizes on
+the cells of commit 33a7821. The sizes before the energy cut gave 123, 98, 144, 115 and 138 mV. The sigma from 30
+mismatch samples at tt is 14.6 mV (sense bench, the same cells), against 12.9 mV when this note was first written.
+The threshold follows the overdrive of the input pair, so it rises with the supply.
 
 ## Energy
 
@@ -29,6 +29,23 @@ are on the cells of commit 7f91a09.
 | now | 114 | 22 | 299 | 271 |
 
 The whole-macro figures are in the note on the search energy by block.
+
+## Rows with these sizes
+
+Margin bench at each corner, on the cells of commit 33a7821 with these sizes. The trim code was 2 at every corner.
+
+| Corner | f (mV) | d (mV) | T (mV) | margin (mV) | f - T (mV) | T - d (mV) |
+|---|---|---|---|---|---|---|
+| tt | 386 | -41 | 124 | 428 | 262 | 165 |
+| ss | 318 | -33 | 101 | 351 | 217 | 134 |
+| ff | 495 | -49 | 142 | 545 | 353 | 191 |
+| fs | 368 | -35 | 119 | 403 | 249 | 154 |
+| sf | 434 | -44 | 134 | 478 | 301 | 177 |
+
+The delay bench at ss gave 3.413 ns with these sizes and 3.442 ns with the old ones on commit 33a7821 itself, so
+the smaller amplifier is 29 ps faster there. We have not split that between the lighter msen load and the
+amplifier itself. Both figures are over the 3.0 ns row. The function bench at tt gave
+0 errors, 0 at the 3.0 ns strobe and 0 msen errors.
 
 ## Failures met on the way
 
