@@ -52,10 +52,10 @@ amplifier itself. Both figures are over the 3.0 ns row. The function bench at tt
 - **Ratio cancelled by the drain load.** With the reference input simply made narrower, the threshold stayed near zero. The wider line input also carries more drain junction on its own integrating node, and the two effects cancel during integration. A dummy device with its gate on VSS now makes up the width difference on the reference side.
 - **Kick on the inputs.** When the tail fires, each input draws its channel charge from its own floating gate node, about 0.3 V on the line. The threshold moves by roughly 10 mV per fF of imbalance between the two nodes, so the reference capacitor was tuned until the threshold at tt was about 120 mV.
 - **MIM reference against corners.** A MIM reference capacitor moved with the kit's capacitance corners (11%) while the line did not, and the threshold spread from 75 mV at ss to 177 mV at ff. A gate capacitor (nfet, 2.0 by 0.6 um) tracks the input devices instead and gives 98 to 144 mV.
-- **Hysteresis from the hold latch.** With hit_n and miss_n driving the upper NMOS of the hold latch's stacks, the gate load on each side depended on the stored state. A line that fell 180 mV was read as a match after a match, and as a mismatch after a clear. Both now drive the NMOS next to VSS, and two back-to-back decisions agree in all four orders at tt and ss.
+- **Hysteresis from the hold latch.** With hit_n and miss_n driving the upper NMOS of the hold latch's stacks, the gate load on each side depended on the stored state. A line that fell 180 mV was read as a match after a match, and as a mismatch after a clear. Both now drive the NMOS next to VSS, and two back-to-back decisions agreed in all four orders at tt and ss. That check has not been rerun with the smaller hold latch, whose inputs still drive the NMOS next to VSS.
 - **Floating tail.** The tail node used to float between decisions, so its starting level, and the kick, depended on the previous cycle. It is now reset to VDDP while msen is low.
 - **Latch too small for the offset.** In the first energy cut the latch was 1.0 um (NMOS) and 0.5 um (PMOS) with a 2.0 um tail and a hold latch of 1.0 and 1.2 um. The sense bench gave a sigma of 19.8 mV from 30 samples at tt, at the 20 mV row (run on the cells of commit 7f91a09 with that amplifier, never committed). At 1.5 and 0.75 um, with a 2.5 um tail so that the decision is no slower, the sigma is 14.6 mV.
-- **Unequal hold latch load.** That first cut also gave hit_n 2.0 um and miss_n 2.4 um of hold latch gate, which trades one output edge against the other and moves the threshold. Both sides are 1.2 um now.
+- **Unequal hold latch load.** That first cut also gave hit_n 2.0 um and miss_n 2.4 um of hold latch gate. In the hand deck, widening one side sped its output edge and slowed the other by as much (281 against 317 ps at tt). Both sides are 1.2 um now, and both edges are as fast as before the cut.
 
 ## Notes for the row
 
