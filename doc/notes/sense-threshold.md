@@ -45,7 +45,8 @@ Margin bench at each corner, on the cells of commit 33a7821 with these sizes. Th
 The delay bench at ss gave 3.413 ns with these sizes and 3.442 ns with the old ones on commit 33a7821 itself, so
 the smaller amplifier is 29 ps faster there. We have not split that between the lighter msen load and the
 amplifier itself. Both figures are over the 3.0 ns row. The function bench at tt gave
-0 errors, 0 at the 3.0 ns strobe and 0 msen errors.
+0 errors, 0 at the 3.0 ns strobe and 0 msen errors. The combined mismatch bench at tt, run with 4 samples only,
+gave f - T of 246 mV and T - d of 119 mV as mean less three sigma (its rows ask for 30 samples).
 
 ## Failures met on the way
 
