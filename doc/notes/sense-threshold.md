@@ -2,23 +2,61 @@
 
 The match sense amplifier is a StrongARM latch whose inputs are the floating match line and a floating reference node, both precharged to VDDP. The line input is 2.1 um wide and the reference input 1.47 um, and that 0.7 ratio sets the threshold. The sense bench finds it by bisection on a line of 16 cells and the 9 fF wire estimate.
 
+The input pair and the reference set the threshold and most of its offset, so they kept their sizes when the rest was cut for energy. The tail is 2.5 um, the resets and the equaliser are at the minimum width, the latch is 1.5 um (NMOS) and 0.75 um (PMOS) at 0.25 um long, and the hold latch devices that hit_n and miss_n drive are 1.2 um on both sides, so the two outputs see the same load.
+
 | Corner | Threshold (mV) |
 |---|---|
-| tt, 1.8 V, 25 C | 123 |
-| ss, 1.62 V, -40 C | 98 |
-| ff, 1.98 V, 85 C | 144 |
-| fs, 1.62 V, 85 C | 115 |
-| sf, 1.98 V, -40 C | 138 |
+| tt, 1.8 V, 25 C | 124 |
+| ss, 1.62 V, -40 C | 101 |
+| ff, 1.98 V, 85 C | 142 |
+| fs, 1.62 V, 85 C | 119 |
+| sf, 1.98 V, -40 C | 134 |
 
-The sigma from 30 mismatch samples at tt is 12.9 mV. The threshold follows the overdrive of the input pair, so it rises with the supply.
+These are from the sense bench's deck run by hand at each corner's section of the kit library, with these sizes on
+the cells of commit 33a7821. The sizes before the energy cut gave 123, 98, 144, 115 and 138 mV. The sigma from 30
+mismatch samples at tt is 14.6 mV (sense bench, the same cells), against 12.9 mV when this note was first written.
+The threshold follows the overdrive of the input pair, so it rises with the supply.
+
+## Energy
+
+A hand deck (one line of 16 cells with its precharge and the amplifier, msen from a source through 100 ohm, a match
+decision and then a line pulled by all 16 cells, 10 fF on match) gives the charge of each cycle at tt. Both rows
+are on the cells of commit 7f91a09.
+
+| Sizes | VDDP, missing line (fJ) | msen gate (fJ) | msen to match rising (ps) | msen to match falling (ps) |
+|---|---|---|---|---|
+| before (4 um tail, 2 um latch, 2.5 um hold latch) | 163 | 31 | 298 | 286 |
+| now | 114 | 22 | 299 | 271 |
+
+The whole-macro figures are in the note on the search energy by block.
+
+## Rows with these sizes
+
+Margin bench at each corner, on the cells of commit 33a7821 with these sizes. The trim code was 2 at every corner.
+
+| Corner | f (mV) | d (mV) | T (mV) | margin (mV) | f - T (mV) | T - d (mV) |
+|---|---|---|---|---|---|---|
+| tt | 386 | -41 | 124 | 428 | 262 | 165 |
+| ss | 318 | -33 | 101 | 351 | 217 | 134 |
+| ff | 495 | -49 | 142 | 545 | 353 | 191 |
+| fs | 368 | -35 | 119 | 403 | 249 | 154 |
+| sf | 434 | -44 | 134 | 478 | 301 | 177 |
+
+The delay bench at ss gave 3.413 ns with these sizes and 3.442 ns with the old ones on commit 33a7821 itself, so
+the smaller amplifier is 29 ps faster there. We have not split that between the lighter msen load and the
+amplifier itself. Both figures are over the 3.0 ns row. The function bench at tt gave
+0 errors, 0 at the 3.0 ns strobe and 0 msen errors. The combined mismatch bench at tt, run with 4 samples only,
+gave f - T of 246 mV and T - d of 119 mV as mean less three sigma (its rows ask for 30 samples).
 
 ## Failures met on the way
 
 - **Ratio cancelled by the drain load.** With the reference input simply made narrower, the threshold stayed near zero. The wider line input also carries more drain junction on its own integrating node, and the two effects cancel during integration. A dummy device with its gate on VSS now makes up the width difference on the reference side.
 - **Kick on the inputs.** When the tail fires, each input draws its channel charge from its own floating gate node, about 0.3 V on the line. The threshold moves by roughly 10 mV per fF of imbalance between the two nodes, so the reference capacitor was tuned until the threshold at tt was about 120 mV.
 - **MIM reference against corners.** A MIM reference capacitor moved with the kit's capacitance corners (11%) while the line did not, and the threshold spread from 75 mV at ss to 177 mV at ff. A gate capacitor (nfet, 2.0 by 0.6 um) tracks the input devices instead and gives 98 to 144 mV.
-- **Hysteresis from the hold latch.** With hit_n and miss_n driving the upper NMOS of the hold latch's stacks, the gate load on each side depended on the stored state. A line that fell 180 mV was read as a match after a match, and as a mismatch after a clear. Both now drive the NMOS next to VSS, and two back-to-back decisions agree in all four orders at tt and ss.
+- **Hysteresis from the hold latch.** With hit_n and miss_n driving the upper NMOS of the hold latch's stacks, the gate load on each side depended on the stored state. A line that fell 180 mV was read as a match after a match, and as a mismatch after a clear. Both now drive the NMOS next to VSS, and two back-to-back decisions agreed in all four orders at tt and ss. That check has not been rerun with the smaller hold latch, whose inputs still drive the NMOS next to VSS.
 - **Floating tail.** The tail node used to float between decisions, so its starting level, and the kick, depended on the previous cycle. It is now reset to VDDP while msen is low.
+- **Latch too small for the offset.** In the first energy cut the latch was 1.0 um (NMOS) and 0.5 um (PMOS) with a 2.0 um tail and a hold latch of 1.0 and 1.2 um. The sense bench gave a sigma of 19.8 mV from 30 samples at tt, at the 20 mV row (run on the cells of commit 7f91a09 with that amplifier, never committed). At 1.5 and 0.75 um, with a 2.5 um tail so that the decision is no slower, the sigma is 14.6 mV.
+- **Unequal hold latch load.** That first cut also gave hit_n 2.0 um and miss_n 2.4 um of hold latch gate. In the hand deck, widening one side sped its output edge and slowed the other by as much (281 against 317 ps at tt). Both sides are 1.2 um now, and both edges are as fast as before the cut.
 
 ## Notes for the row
 
