@@ -1,7 +1,7 @@
 .subckt phase_gen clk gclk se we clamp lclk wclk pre_n eval wr clr VDDP VSS
 
 * LATE EDGE
-* gclk delayed past the fall of eval, wr and the decoder's wr_g, so no input latch reopens while any of them is high.
+* gclk delayed past the fall of eval and of the written word's WL, so no input latch reopens while any of them is high.
 xg1_n gclk_n gclk   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg1_p gclk_n gclk   VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xg2_n late_a gclk_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -12,13 +12,17 @@ xg4_n late_c late_b VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xg4_p late_c late_b VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xg5_n late_d late_c VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg5_p late_d late_c VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xg6_n late   late_d VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xg6_p late   late_d VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg6_n late_e late_d VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg6_p late_e late_d VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg7_n late_f late_e VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg7_p late_f late_e VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg8_n late   late_f VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg8_p late   late_f VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * LATCH CLOCK
 * lclk = clk | late. The clk pin meets this NOR and the OAI below on gates only, so the input latches close two
-* gates after the pin and not behind the clock gate. In sleep VDDP is off, so these gates have no supply, but the pin
-* still charges their 4.6 um of gate. Only the closing edge is timed, so the PMOS stacks are small.
+* gates after the pin and not behind the clock gate. In sleep VDDP is off, so the gates on the pin have no supply.
+* Only the closing edge is timed, so the PMOS stacks are small.
 xlk_na lclk_b clk   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1  $ the closing edge
 xlk_nb lclk_b late  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlk_pa lk1    clk   VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16  $ the reopening edge, not timed
@@ -76,7 +80,8 @@ xwe_l_n we_l  we_ln VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xwe_l_p we_l  we_ln VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * COMMAND DECODE
-* Settled before the edge, so only the final AND with gclk is in the search path.
+* Settled before the clk pin's edge, so only the final AND with clk is in the search path. The se and we pins take
+* 0.40 to 0.45 ns to reach cmd_s at ss, inside their 0.5 ns setup, and a late fall of cmd_s would glitch eval.
 * search = se & ~we & ~clamp, write = we & ~clamp, clear = se & we & ~clamp, each a NOR of low-true inputs.
 xcs_n1 cmd_s se_ln VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs_n2 cmd_s we_l  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -98,36 +103,38 @@ xcc_p2 cc2   we_ln cc1  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.
 xcc_p3 cmd_c clamp cc2  VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.37 pd=1.56 ps=2.52
 
 * EVALUATE
+* The phases take the clk pin, not gclk, so the clock gate is out of the search path. An edge that the gate blocks
+* finds clamp high, which every command decode and pre_n include, so nothing moves.
 * eval drives 17 search-line drivers and the replica detector, about 60 fF with its wire.
-xe_n1 e_n gclk  e1   VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=2.0
+xe_n1 e_n clk   e1   VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=2.0
 xe_n2 e1  cmd_s VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.49 pd=2.0 ps=3.94
-xe_p1 e_n gclk  VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xe_p1 e_n clk   VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xe_p2 e_n cmd_s VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xe_o_n eval e_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.45 as=0.87 pd=3.6 ps=6.6
 xe_o_p eval e_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.9 as=1.74 pd=6.6 ps=12.6
 
 * WRITE PHASE
-xw_n1 w_n gclk  w1   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
+xw_n1 w_n clk   w1   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
 xw_n2 w1  cmd_w VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
-xw_p1 w_n gclk  VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xw_p1 w_n clk   VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw_p2 w_n cmd_w VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xw_o_n wr w_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.3 as=0.58 pd=2.6 ps=4.6  $ 16 write drivers and the decoder
 xw_o_p wr w_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.16 pd=4.6 ps=8.6
 
 * CLEAR
-xc_n1 c_n gclk  c1   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
+xc_n1 c_n clk   c1   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
 xc_n2 c1  cmd_c VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
-xc_p1 c_n gclk  VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc_p1 c_n clk   VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xc_p2 c_n cmd_c VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xc_o_n clr c_n VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 16 hold latches
 xc_o_p clr c_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRECHARGE
-* pre_n is low while gclk is low and the macro is awake, and high in sleep so no precharge device feeds a line
+* pre_n is low while clk is low and the macro is awake, and high in sleep so no precharge device feeds a line
 * whose pulldowns are all on. It drives 17 line precharge devices and 16 sense amplifiers, about 150 fF.
-xp_n1 pre gclk  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp_n1 pre clk   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xp_n2 pre clamp VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xp_p1 p1  gclk  VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.37 pd=5.62 ps=3.1
+xp_p1 p1  clk   VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.37 pd=5.62 ps=3.1
 xp_p2 pre clamp p1   VDDP sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.37 as=0.73 pd=3.1 ps=5.62
 xp_b_n pre_b pre VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xp_b_p pre_b pre VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3

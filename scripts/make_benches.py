@@ -377,11 +377,11 @@ def retention_deck():
 SETUP = 0.5  # ns before the clk pin's rising edge, every command input
 SLEEP_SETUP = 1.0  # ns; sleep also passes the clock gate's latch
 HOLD = 0.3  # ns after the edge, every input
-# The input buffers (buf_2) and the clock's (clkbuf_4) differ in delay, which at ss moved the pins' windows up to
-# 0.054 ns earlier and 0.020 ns later than the sources'. The sources open later and close earlier by these margins,
-# so that no pin gets more than its stated window; the deck prints what each pin really had.
-SOURCE_SETUP_MARGIN = 0.07  # ns
-SOURCE_HOLD_MARGIN = 0.03  # ns
+# The input buffers (buf_2) and the clock's (clkbuf_4) differ in delay, so a pin's window is not its source's. At ss
+# the pins opened up to 0.079 ns earlier, against the clk pin, than their sources. The sources open later and close
+# earlier by these margins, so that no pin gets more than its stated window; the deck prints what each pin had.
+SOURCE_SETUP_MARGIN = 0.085  # ns
+SOURCE_HOLD_MARGIN = 0.015  # ns
 SETUP_HOLD_WRITES = ((3, 0x1234), (9, 0xEDCB))  # the complement addresses 12 and 6 keep their stored words
 INNER_CLOCKS = ["v(xdut.lclk)", "v(xdut.wclk)", "v(xdut.eval)", "v(xdut.wr)"] \
     + [f"v(xdut.wl{address})" for address, _ in SETUP_HOLD_WRITES]

@@ -1,0 +1,55 @@
+# Input hold and the early latch clock
+
+The input latches (key, se, we, wdata, addr) are transparent while their clock is low. They close on lclk, which
+phase_gen forms as clk OR late from the clk pin itself, and reopen only when late falls. late is gclk through eight
+small inverters, so it falls after eval and the written word's WL have fallen. The data and address latches take
+wclk, which is lclk ANDed with the latched we, so they and their clock inverters toggle on write cycles only. eval,
+wr, clr and pre_n are formed from the clk pin as well, and clamp, which every command decode and pre_n include, does
+the gating in sleep and at E0. The clock gate now drives cam_seq's registers and the late chain only.
+
+| Clock | Rises | Falls | Loads |
+|---|---|---|---|
+| lclk | two gates after the clk pin | two gates after late | 17 key latches, the se and we latches |
+| wclk | two gates after the clk pin, write cycles only | two gates after late | 16 data latches, 4 address latches |
+| eval, wr, clr | two gates after the clk pin, by command | two gates after the pin falls | as before |
+
+Each input pin meets one inverter before its latch, which holds the data back behind the closing edge, and every pin
+still reaches gates only.
+
+## The failure
+
+The latches used to close on lclk, which was gclk through four inverters, 0.80 ns after the clk pin at ss. The
+write driver and the decoder delayed their own enable by three more inverters, about 1.1 ns after the pin. With
+0.3 ns of hold at the pins, an input that moved between 0.3 ns and those times went into the latch, and the macro
+executed part of the next command. No bench saw it, because every bench moved its inputs 1 ns after the edge.
+
+## What was tried
+
+- A stronger clock gate (kit dlclkp_4 in place of dlclkp_1) for the search delay. `make flow-bench` then gave
+  -0.192 ns of setup slack at the slow corner, on se and we into the state register, because gclk came 0.36 ns
+  after clk instead of about 0.6 ns. cam_seq keeps dlclkp_1.
+- The first whole-macro runs at ss read every vector as all zeros. The cause was the cell pulldown in the kit's
+  broken ss bin (see the note on that bin), not the latches. After the cell change the same deck gave 0 errors.
+- With the late chain at six inverters, the write clock fell only 10 ps after the written word's WL at ss (setup
+  and hold bench). The data cannot move a cell by then, because wr and the decoder's wr_g fall before WL, but two
+  more inverters give the check a margin of its own.
+
+## Costs
+
+- The clk pin now meets the lclk NOR, the wclk OAI and the eval, wr, clr and pre gates, about 15 um of gate on
+  VDDP besides the clock gate's input. In sleep these gates have no supply and draw nothing from VDD, but the pin's
+  driver charges them. At ff and 100 MHz that is about 3 uA from the driver of the clk pin, which the retention row
+  (the macro's VDD) does not count.
+- The se and we pins reach cmd_s 0.40 to 0.45 ns after they move at ss, inside the 0.5 ns setup. With less setup
+  a falling cmd_s would let eval glitch on a write or idle cycle, so the bench counts msen pulses.
+
+## Setup and hold bench
+
+benches/setup_hold.sp holds each input at its command's value only inside its window and at the complement outside
+it, so a latch that closes late or opens early takes the complement. The deck writes two words at addresses whose
+complements hold other words, then searches with 0, 1 and 16 mismatches. It prints the setup and hold that every pin
+really had (the bench's input buffers and clock buffer differ in delay), msen pulses against searches, and the time
+from the fall of eval or WL to the latches reopening.
+
+| Corner | Errors | msen errors | Setup at the pins (ns) | Hold at the pins (ns) | Reopen margin (ns) |
+|---|---|---|---|---|---|
