@@ -1,7 +1,7 @@
 # Input hold and the early latch clock
 
 The input latches (key, se, we, wdata, addr) are transparent while their clock is low. They close on lclk, which
-phase_gen forms as clk OR late from the clk pin itself, and reopen only when late falls. late is gclk through eight
+phase_gen forms as clk OR late from the clk pin itself, and reopen only when late falls. late is gclk through twelve
 small inverters, so it falls after eval and the written word's WL have fallen. The data and address latches take
 wclk, which is lclk ANDed with the latched we, so they and their clock inverters toggle on write cycles only. eval,
 wr, clr and pre_n are formed from the clk pin as well, and clamp, which every command decode and pre_n include, does
@@ -30,9 +30,11 @@ executed part of the next command. No bench saw it, because every bench moved it
   after clk instead of about 0.6 ns. cam_seq keeps dlclkp_1.
 - The first whole-macro runs at ss read every vector as all zeros. The cause was the cell pulldown in the kit's
   broken ss bin (see the note on that bin), not the latches. After the cell change the same deck gave 0 errors.
-- With the late chain at six inverters, the write clock fell only 10 ps after the written word's WL at ss (setup
-  and hold bench). The data cannot move a cell by then, because wr and the decoder's wr_g fall before WL, but two
-  more inverters give the check a margin of its own.
+- With the late chain at six inverters, the write clock fell only 10 ps after the written word's WL at ss, and at
+  eight inverters 9 ps before it at tt (setup and hold bench, the run at tt of commit 4f75a56). WL falls slowly
+  through its driver's 1 um NMOS, and the clock gate's delay, which late also carries, is shorter at tt. Reopening
+  then was harmless, because wr and the decoder's wr_g fall before WL, so neither the bit lines nor another WL can
+  move. Twelve inverters give the check a margin of its own.
 
 ## Costs
 
