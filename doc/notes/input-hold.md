@@ -53,5 +53,14 @@ complements hold other words, then searches with 0, 1 and 16 mismatches. It prin
 really had (the bench's input buffers and clock buffer differ in delay), msen pulses against searches, and the time
 from the fall of eval or WL to the latches reopening.
 
-| Corner | Errors | msen errors | Setup at the pins (ns) | Hold at the pins (ns) | Reopen margin (ns) |
-|---|---|---|---|---|---|
+| Corner | Errors | msen errors | Setup at the pins (ns) | sleep setup (ns) | Hold at the pins (ns) | Reopen margin (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0.474 | 0.941 | 0.269 | 0.120 |
+| ss | 0 | 0 | 0.494 | 0.928 | 0.283 | 0.340 |
+| ff | 0 | 0 | 0.464 | 0.940 | 0.266 | 0.056 |
+| fs | 0 | 0 | 0.483 | 0.957 | 0.249 | 0.153 |
+| sf | 0 | 0 | 0.470 | 0.924 | 0.283 | 0.132 |
+
+Each row is `signoff sim signoff/cam16x16.toml setup_hold --corner C` on commit c522672. The setup and hold columns
+are the longest that any pin had, so no pin had more than the stated 0.5 ns of setup (sleep 1.0 ns) or 0.3 ns of
+hold.
