@@ -46,8 +46,9 @@ restores the lines.
 
 These windows are what the setup and hold bench drives. Every input carries its value only from its setup before
 the clk pin's edge to 0.3 ns after it, and the complement outside, through writes and searches with 0, 1 and 16
-mismatched bits. The input latches close on a clock taken from the clk pin, about 0.2 ns after the pin at ss, and
-reopen only after the cycle's evaluate and write phases have ended.
+mismatched bits. It read every vector right at tt, ss, ff, fs and sf (`signoff sim` runs of commit c522672), with
+no pin given more than the stated setup or hold. The input latches close on a clock taken from the clk pin two
+gates after it, and reopen only after the cycle's evaluate and write phases have ended.
 
 ## Trim
 
