@@ -89,8 +89,8 @@ xwe_l_n we_l  we_ln VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xwe_l_p we_l  we_ln VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * COMMAND DECODE
-* Settled before the clk pin's edge, so only the final AND with clk is in the search path. The se and we pins take
-* 0.40 to 0.45 ns to reach cmd_s at ss, inside their 0.5 ns setup, and a late fall of cmd_s would glitch eval.
+* Settled before the clk pin's edge, so only the final AND with clk is in the search path. The se and we pins must
+* reach cmd_s within their setup, because a late fall of cmd_s would glitch eval.
 * search = se & ~we & ~clamp, write = we & ~clamp, clear = se & we & ~clamp, each a NOR of low-true inputs.
 xcs_n1 cmd_s se_ln VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs_n2 cmd_s we_l  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
