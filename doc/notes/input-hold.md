@@ -40,8 +40,8 @@ executed part of the next command. No bench saw it, because every bench moved it
 
 - The clk pin now meets the lclk NOR, the wclk OAI and the eval, wr, clr and pre gates, about 15 um of gate on
   VDDP besides the clock gate's input. In sleep these gates have no supply and draw nothing from VDD, but the pin's
-  driver charges them. At ff and 100 MHz that is about 3 uA from the driver of the clk pin, which the retention row
-  (the macro's VDD) does not count.
+  driver still charges them. At 100 MHz and 1.98 V every 10 fF on the pin costs its driver 2 uA, which the
+  retention row (the macro's VDD) does not count.
 - The se and we pins must reach cmd_s within their 0.5 ns setup, since the phases no longer wait for the clock
   gate. With less setup a falling cmd_s would let eval glitch on a write or idle cycle, so the bench counts msen
   pulses, and the delay bench gives se its 0.5 ns setup as well.
