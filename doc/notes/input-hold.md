@@ -46,6 +46,23 @@ executed part of the next command. No bench saw it, because every bench moved it
   gate. With less setup a falling cmd_s would let eval glitch on a write or idle cycle, so the bench counts msen
   pulses, and the delay bench gives se its 0.5 ns setup as well.
 
+## Search delay and energy
+
+| Figure | Before (main at c3dee7a) | After (commit c522672) | Run |
+|---|---|---|---|
+| search delay, ss | 3.475 ns | 2.981 ns | `signoff sim ... delay --corner ss` |
+| search energy, tt | 9.657 pJ | 8.722 pJ | `signoff sim ... energy --corner tt` |
+
+Both columns carry the same cell (pulldown 0.6/0.45 um), so the difference is the clock and latch change. The delay
+gain is the clock gate's 0.4 ns and its slow gclk edge, now out of the path to eval. The energy gain comes from the
+data and address latches resting on search cycles, the removed enable chains of 17 blocks and the clock gate no
+longer driving phase_gen. The twelve-stage late chain costs part of it (the same bench gave 8.591 pJ with six
+stages). The gates on the clk pin, some 20 fF, are charged by the pin's driver, about 0.06 pJ a cycle at 1.8 V,
+which the energy bench does not count.
+
+The function bench at tt gave 0 errors, 0 errors at the 3.0 ns strobe and 26 msen pulses with 0 msen errors on
+commit c522672.
+
 ## Setup and hold bench
 
 benches/setup_hold.sp holds each input at its command's value only inside its window and at the complement outside
