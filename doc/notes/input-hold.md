@@ -54,11 +54,11 @@ executed part of the next command. No bench saw it, because every bench moved it
 | search energy, tt | 9.657 pJ | 8.722 pJ | `signoff sim ... energy --corner tt` |
 
 Both columns carry the same cell (pulldown 0.6/0.45 um), so the difference is the clock and latch change. The delay
-gain is the clock gate's 0.4 ns and its slow gclk edge, now out of the path to eval. The energy gain comes from the
+gain is the clock gate's delay and its slow gclk edge, now out of the path to eval. The energy gain comes from the
 data and address latches resting on search cycles, the removed enable chains of 17 blocks and the clock gate no
 longer driving phase_gen. The twelve-stage late chain costs part of it (the same bench gave 8.591 pJ with six
-stages). The gates on the clk pin, some 20 fF, are charged by the pin's driver, about 0.06 pJ a cycle at 1.8 V,
-which the energy bench does not count.
+stages, on the worktree just before commit 4f75a56). The gates on the clk pin, some 20 fF, are charged by the pin's
+driver, about 0.06 pJ a cycle at 1.8 V, which the energy bench does not count.
 
 The function bench at tt gave 0 errors, 0 errors at the 3.0 ns strobe and 26 msen pulses with 0 msen errors on
 commit c522672.
@@ -82,3 +82,7 @@ from the fall of eval or WL to the latches reopening.
 Each row is `signoff sim signoff/cam16x16.toml setup_hold --corner C` on commit c522672. The setup and hold columns
 are the longest that any pin had, so no pin had more than the stated 0.5 ns of setup (sleep 1.0 ns) or 0.3 ns of
 hold.
+
+A hand copy of the ss deck with the sources closing 0.15 ns after the edge (0.132 ns at the pins) also read every
+vector right with no stray msen pulse (build/hold_probe, cells of commit c522672), so the hold has about 0.15 ns in
+hand at ss on these vectors.
