@@ -61,7 +61,8 @@ stages, on the worktree just before commit 4f75a56). The gates on the clk pin, s
 driver, about 0.06 pJ a cycle at 1.8 V, which the energy bench does not count.
 
 The function bench at tt gave 0 errors, 0 errors at the 3.0 ns strobe and 26 msen pulses with 0 msen errors on
-commit c522672.
+commit c522672. The retention bench at ff gave 0.968 uA (0.859 uA from VDDP at 0 V, 0.968 uA from 0.9 V) on the same
+commit, so the gates that the clk pin now meets in sleep draw nothing measurable from VDD.
 
 ## Setup and hold bench
 
