@@ -62,7 +62,7 @@ driver, about 0.06 pJ a cycle at 1.8 V, which the energy bench does not count.
 
 The function bench at tt gave 0 errors, 0 errors at the 3.0 ns strobe and 26 msen pulses with 0 msen errors on
 commit c522672. The retention bench at ff gave 0.968 uA (0.859 uA from VDDP at 0 V, 0.968 uA from 0.9 V) on the same
-commit, so the gates that the clk pin now meets in sleep draw nothing measurable from VDD.
+commit, with the clk pin running into its new gates in sleep. No same-cell run without them was made.
 
 ## Setup and hold bench
 
