@@ -1,10 +1,10 @@
 .subckt replica_ml rsl pre_n det_en trim0 trim1 trim2 msen VDD VDDP VSS
 
 * REPLICA MATCH LINE
-* 16 cells stored as ones through word lines held high, loaded as a word, every one comparing against the replica
-* search line, which falls on every search. The detector trips about 400 mV down at ss, close to the line's floor,
-* and 16 pulldowns reach that while the line still falls fast. With 4 the trip sat in the slow tail of the fall and
-* msen came 0.8 ns later at ss. The trim load sets the rest, whatever the key.
+* 16 cells stored as ones through word lines held high, loaded as a word. The far cell and its seven neighbours
+* compare against the replica search line, which falls on every search, and the other 8 against lines held high.
+* With 4 pulldowns the line reached the detector's trip only in the slow tail of its fall at ss. With 8 it passes
+* the trip while still falling fast, and the trim load sets the rest, whatever the key.
 xfar rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr1  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr2  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
@@ -13,19 +13,27 @@ xr4  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr5  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr6  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr7  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr8  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr9  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr10 rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr11 rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr12 rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr13 rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr14 rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr15 rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xr8  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
+xr9  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
+xr10 rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
+xr11 rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
+xr12 rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
+xr13 rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
+xr14 rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
+xr15 rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xpre rml pre_n VDDP ml_precharge
 crml rml VSS 9f  $ match line wire estimate, as a word's
 
 * REPLICA SEARCH LINE LOAD
-* The 16 replica cells load the line as a column's do.
+* The other 8 cells of a column, with their match lines at ground so they only load the line.
+xl1  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xl2  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xl3  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xl4  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xl5  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xl6  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xl7  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xl8  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 crsl rsl VSS 14f  $ search line wire estimate, as a column's
 
 * TRIM LOAD
@@ -52,11 +60,12 @@ xu2d VSS c2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 
 * DETECTOR
 * A static inverter can't trip near the top of a line whose floor is |Vtp| above ground. The replica line instead
 * drives an NMOS against a mirrored reference NMOS of 0.98 times its width, so the trip sits a few hundred mV below
-* VDDP and follows VDDP - Vtn as the sense amplifier's threshold does. The stage is enabled by det_en and cut off
+* VDDP and follows VDDP - Vtn as the sense amplifier's threshold does. A standard-Vt mirror had so little overdrive
+* at ss, cold, that the trip sat 400 mV down, near the line's floor. The stage is enabled by det_en and cut off
 * once msen has latched, which keeps its current to the first part of evaluate.
 xref  pbias det_on VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.82 l=1 ad=0.24 as=0.24 pd=2.22 ps=2.22  $ reference, 0.98 of the input
-xpdio pbias pbias  VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ short, so the mirror settles in 0.1 ns
-xpld  det   pbias  VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xpdio pbias pbias  VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ low Vt, for overdrive at ss and -40 C
+xpld  det   pbias  VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ 0.35 is the flavour's shortest
 xdin  det   rml    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ long for matching, small so it hardly loads the line
 xdrst det   det_off VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ held low when off
 

@@ -1,30 +1,31 @@
 # Replica detector
 
-The replica match line is a word of 16 cells stored as ones, every one comparing against the replica search line,
-which a 17th search-line driver pulls low on every search. The line falls from VDDP towards its floor, |Vtp| above
-ground, much faster than a word with one mismatch. The detector compares it with a reference NMOS of 0.98 times the
-input's width whose gate is on VDDP, through a PMOS mirror, and trips when the line has fallen a few hundred mV. The
-msen latch sets on the trip, cuts the detector off and holds msen until eval falls, and a two-stage driver carries
-msen to the 16 sense amplifiers.
+The replica match line is a word of 16 cells stored as ones. Eight of them, from the far end, compare against the
+replica search line, which a 17th search-line driver pulls low on every search, and the other 8 against lines held
+high. The line falls from VDDP towards its floor, |Vtp| above ground, much faster than a word with one mismatch. The
+detector compares it with a reference NMOS of 0.98 times the input's width whose gate is on VDDP, through a low-Vt
+PMOS mirror, and trips when the line has fallen 170 to 290 mV. The msen latch sets on the trip, cuts the detector
+off and holds msen until eval falls, and a two-stage driver carries msen to the 16 sense amplifiers.
 
 A static inverter can't trip near the top of a line whose floor is 1.0 V at tt and 1.25 V at sf, so the detector has
-to see a fall of a few hundred mV from the top. Its trip drop follows the process (about 250 mV at ff and 400 mV at
-ss in the block runs below), and the trim code takes up the rest.
+to see a fall of a few hundred mV from the top. Its trip drop follows the process, and the trim code takes up the
+rest. The note on the replica detector offset gives the trip and its spread at ff, fs and ss.
 
 ## Figures
 
-Margin bench at each corner and delay bench at ss, commit of this note (16 pulldowns on the replica search line,
-trim code 2), against the same benches with 4 pulldowns at c3dee7a.
+Margin bench at each corner (`signoff sim signoff/cam16x16.toml margin --corner C`) on the commit of this note, trim
+code 2 at every corner. The ss row gives in parentheses the same bench on c3dee7a, with 4 pulldowns and the
+standard-Vt mirror.
 
 | Corner | msen_ns | f_mv | t_mv | f_minus_t_mv | t_minus_d_mv | margin_mv | trim_code |
 |---|---|---|---|---|---|---|---|
-| tt | 0.993 | 346 | 144 | 203 | 182 | 384 | 2 |
-| ss | 1.852 (2.686 with 4) | 266 (319) | 115 | 151 (204) | 147 | 298 (351) | 2 |
-| ff | 0.779 | 461 | 165 | 296 | 212 | 508 | 2 |
-| fs | 1.179 | 340 | 131 | 209 | 166 | 375 | 2 |
-| sf | 0.897 | 374 | 164 | 211 | 206 | 417 | 2 |
+| tt | 1.026 | 358 | 144 | 215 | 182 | 396 | 2 |
+| ss | 1.597 (2.686) | 239 (319) | 115 | 124 (204) | 147 (147) | 270 (351) | 2 (2) |
+| ff | 0.829 | 496 | 165 | 331 | 212 | 543 | 2 |
+| fs | 1.244 | 362 | 131 | 231 | 166 | 397 | 2 |
+| sf | 0.917 | 382 | 164 | 218 | 206 | 424 | 2 |
 
-The search delay at ss went from 3.475 ns to 2.666 ns (delay bench at ss).
+The delay bench at ss gave 2.406 ns, against 3.475 ns on c3dee7a.
 
 ## What we tried
 
@@ -50,5 +51,10 @@ pulldown in a broken bin at ss).
    ratio 0.9 to 0.98, a lower threshold for the next inverter) moved the block's trip time at ss by at most 40 ps,
    and a longer mirror made it slower, because the mirror's PMOS has little overdrive at ss.
 7. More pulldowns on the replica search line. The trip drop at ss, about 400 mV, is near the floor, so with 4
-   pulldowns the line reached it only in the slow tail of its fall. With 16, msen at ss came 0.83 ns earlier in the
-   margin bench while f - T stayed at 151 mV or more at every corner. This is the design now.
+   pulldowns the line reached it only in the slow tail of its fall. With all 16 on the replica search line, msen
+   at ss came 0.83 ns earlier in the margin bench (1.852 against 2.686 ns) and the delay bench at ss gave 2.666 ns,
+   while f - T stayed at 151 mV or more at every corner. The trip was still 400 mV down at ss, about 3.5 sigma of
+   the detector's mismatch from the line's floor.
+8. A low-Vt mirror (pfet_01v8_lvt 1.5/0.35). At ss its overdrive moves the trip from 405 to 287 mV, and at the
+   other corners by 40 to 80 mV, so the trip spread over the corners narrows from 225 to 455 mV to 173 to 375 mV
+   (block runs, 50 mV/ns ramp). With the faster detector, 8 pulldowns are enough. This is the design now.
