@@ -28,7 +28,7 @@ Detector with the low-Vt mirror (pfet_01v8_lvt 1.5/0.35), commit of this note.
 | ss, 1.62 V, -40 C | 287 | 288 | 24.2 | 246 | 11.9 |
 
 The designed offset at ff is about 193 mV once the delay is taken out, 7.3 sigma. No sample tripped with the line
-at the top.
+at the top. The same deck without mismatch gave 236 mV at tt and 375 mV at sf.
 
 With the earlier standard-Vt mirror (1.5/0.15) the same deck gave 246 mV nominal, 235 mV mean and 31.9 mV sigma at
 ff, and 405 mV nominal, 395 mV mean and 26.7 mV sigma at ss. At ss the line reached 489 mV below VDDP by the end of
