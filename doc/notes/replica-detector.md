@@ -1,11 +1,12 @@
 # Replica detector
 
-The replica match line is a word of 16 cells stored as ones, every one comparing against the replica search line,
-which a 17th search-line driver pulls low on every search. The line falls from VDDP towards its floor, |Vtp| above
-ground, much faster than a word with one mismatch. The detector compares it with a reference NMOS of 0.98 times the
-input's width whose gate is on VDDP, through a low-Vt PMOS mirror, and trips when the line has fallen 170 to 380 mV
-over the corners (block runs in the note on the replica detector offset). The msen latch sets on the trip, cuts the
-detector off and holds msen until eval falls, and a two-stage driver carries msen to the 16 sense amplifiers.
+The replica match line is a word of 16 cells stored as ones. Eight of them, from the far end, compare against the
+replica search line, which a 17th search-line driver pulls low on every search, and the other 8 against lines held
+high. The line falls from VDDP towards its floor, |Vtp| above ground, much faster than a word with one mismatch. The
+detector compares it with a reference NMOS of 0.98 times the input's width whose gate is on VDDP, through a low-Vt
+PMOS mirror, and trips when the line has fallen 170 to 380 mV over the corners (block runs in the note on the
+replica detector offset). The msen latch sets on the trip, cuts the detector off and holds msen until eval falls,
+and a two-stage driver carries msen to the 16 sense amplifiers.
 
 A static inverter can't trip near the top of a line whose floor is 1.0 V at tt and 1.25 V at sf, so the detector has
 to see a fall of a few hundred mV from the top. Its trip drop follows the process, and the trim code takes up the
@@ -19,20 +20,17 @@ standard-Vt mirror.
 
 | Corner | msen_ns | f_mv | t_mv | f_minus_t_mv | t_minus_d_mv | margin_mv | trim_code |
 |---|---|---|---|---|---|---|---|
-| tt | 0.997 | 349 | 144 | 205 | 182 | 387 | 2 |
-| ss | 1.505 (2.686) | 226 (319) | 115 | 111 (204) | 147 (147) | 257 (351) | 2 (2) |
-| ff | 0.796 | 476 | 165 | 311 | 212 | 523 | 2 |
-| fs | 1.216 | 352 | 131 | 221 | 166 | 387 | 2 |
-| sf | 0.881 | 366 | 164 | 203 | 206 | 409 | 2 |
+| tt | 1.026 | 358 | 144 | 215 | 182 | 396 | 2 |
+| ss | 1.597 (2.686) | 239 (319) | 115 | 124 (204) | 147 (147) | 270 (351) | 2 (2) |
+| ff | 0.829 | 496 | 165 | 331 | 212 | 543 | 2 |
+| fs | 1.244 | 362 | 131 | 231 | 166 | 397 | 2 |
+| sf | 0.917 | 382 | 164 | 218 | 206 | 424 | 2 |
 
 | Bench | This note's commit | c3dee7a |
 |---|---|---|
-| delay at ss, search_delay_ns | 2.333 | 3.475 |
-| energy at tt, search_energy_pj | 9.223 | 9.657 |
-
-The energy fell by 0.43 pJ when the 8 cells that compared against lines held high moved onto the replica search
-line (9.653 pJ with 8 on it, 9.223 pJ with 16, same detector). We have not split that cycle by block, so where the
-saving comes from is not shown.
+| delay at ss, search_delay_ns | 2.406 | 3.475 |
+| delay at tt, search_delay_ns | 1.562 | not run |
+| energy at tt, search_energy_pj | 9.653 | 9.657 |
 
 ## What we tried
 
@@ -64,5 +62,10 @@ the kit's ss bins that are now known to be wrong (see the note on the match-line
 8. A low-Vt mirror (pfet_01v8_lvt 1.5/0.35). At ss its overdrive moves the trip from 405 to 287 mV, and at the
    other corners by 40 to 80 mV, so the trip spread over the corners narrows from 225 to 455 mV to 173 to 375 mV
    (block runs, 50 mV/ns ramp). With 8 pulldowns on the replica search line and this mirror, the delay at ss was
-   2.406 ns and f - T at ss 124 mV. With all 16, 2.333 ns and 111 mV, and 0.43 pJ less at tt. This is the design
-   now.
+   2.406 ns and f - T at ss 124 mV. This is the design now.
+9. The same mirror with all 16 cells on the replica search line. The delay at ss was 2.333 ns (1.529 ns at tt),
+   every margin row passed at the five corners with f - T at ss 111 mV, the function bench at tt had no errors, and
+   the energy at tt was 9.223 pJ, 0.43 pJ less than with 8 (not split by block, so where the saving comes from is
+   not shown). It failed the combined mismatch row at ss, though: 10 samples gave f - T from 85 to 136 mV with a
+   sigma of 13.5 mV, so mean less three sigma was 70.9 mV against 75 mV. We went back to 8 pulldowns, which trade
+   73 ps at ss and the energy saving for 13 mV of f - T.
