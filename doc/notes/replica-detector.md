@@ -68,4 +68,6 @@ the kit's ss bins that are now known to be wrong (see the note on the match-line
    the energy at tt was 9.223 pJ, 0.43 pJ less than with 8 (not split by block, so where the saving comes from is
    not shown). It failed the combined mismatch row at ss, though: 10 samples gave f - T from 85 to 136 mV with a
    sigma of 13.5 mV, so mean less three sigma was 70.9 mV against 75 mV. We went back to 8 pulldowns, which trade
-   73 ps at ss and the energy saving for 13 mV of f - T.
+   73 ps at ss and the energy saving for 13 mV of f - T. With 8, the same run (mismatch bench at ss, 10 samples)
+   gave f - T from 107 to 148 mV, sigma 12.3 mV, mean less three sigma 90.7 mV, and T - d 120.4 mV, with no wrong
+   read. The row asks for 30 samples at tt, ss, ff and fs, which we have not run.
