@@ -39,6 +39,14 @@ The design review's hand estimate of 17.5 mV pair sigma and 35 to 45 mV of trip 
 stage's threshold. The kit's mismatch model gives a smaller trip spread than that estimate, and the designed offset
 is well past 4.5 sigma at every corner run.
 
+## VDDP droop
+
+The detector's mirror and its reference gate run on VDDP while the replica line floats, so a droop during evaluate
+adds to the trip. The same deck at ss without mismatch, with VDDP stepped down at 1.5 ns and the line's source left
+at the undrooped supply, gave a trip of 287, 328 and 369 mV for droops of 0, 45 and 90 mV. With the standard-Vt
+mirror it gave 405, 448 and 490 mV, so a 90 mV droop put its trip at the line's floor. The margin bench, which feeds
+VDDP through the header, shows 7 to 11 mV of droop at msen.
+
 ## Not run
 
 - Mismatch at tt and sf.
