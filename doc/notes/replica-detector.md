@@ -31,6 +31,7 @@ standard-Vt mirror.
 | delay at ss, search_delay_ns | 2.406 | 3.475 |
 | delay at tt, search_delay_ns | 1.562 | not run |
 | energy at tt, search_energy_pj | 9.653 | 9.657 |
+| function at tt, search_errors and search_errors_at_3ns | 0 and 0 | not run |
 
 ## What we tried
 
