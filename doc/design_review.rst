@@ -173,7 +173,10 @@ R14 to R24. R22 belongs to the model and is still open.
    * - R15
      - The one replica detector had no mismatch budget.
      - serious
-     - SEE_R15
+     - The detector's mirror is low-Vt (pfet_01v8_lvt 1.5/0.35), which gives it overdrive at ss, and 8 replica
+       cells compare against the replica search line. A hand deck of the detector with the kit's mismatch (30
+       fixed seeds) puts its designed offset at 7.3 sigma at ff (about 193 mV against 26.5 mV), 7.6 at fs and
+       11.9 at ss, with no sample tripping at the top of the line.
      - combined mismatch bench (mismatch_f_minus_t_mv, mismatch_t_minus_d_mv); doc/notes/replica-detector.md
    * - R16
      - The margin deck fed VDDP from an ideal source.
@@ -184,13 +187,19 @@ R14 to R24. R22 belongs to the model and is still open.
    * - R17
      - Search energy 9.29 pJ against 8 pJ, with no room for layout.
      - serious
-     - SEE_R17
+     - A per-block split of the energy cycle (make energy-split) showed the search-line drivers at 43% and the
+       sense amplifiers at 27%. The sense amplifier and its hold latch were shrunk, the data and address latches
+       clock on write cycles only and the compare devices narrowed to 0.6 um. The energy bench gives SEE_ENERGY
+       against 8 pJ. The 7.0 pJ that leaves room for the drawn row's wiring is not reached and stands in
+       signoff/pending.
      - energy bench; make energy-split and doc/notes/energy-split.md
    * - R18
      - Search delay 2.955 ns at ss with 45 ps to spare. Once the cell's pulldown left the kit's broken ss bin the
        same design gave 3.475 ns.
      - serious
-     - SEE_R18
+     - eval, pre_n and the latch clocks are formed from the clk pin instead of the clock gate's output, the
+       detector's mirror is low-Vt and 8 replica cells pull the replica line down. The delay bench gives SEE_DELAY
+       at ss.
      - delay bench at ss and tt
    * - R19
      - Vectors were read 8.5 ns after the edge only.
@@ -263,7 +272,9 @@ review's own folder, not kept in the project) and found no serious fault.
      - The data and address latches close on wclk, 0.47 ns after the pin at ss, and hold 0.3 ns only through
        their input inverter's delay, about 50 ps of margin in the reviewer's decks.
      - minor
-     - SEE_I2
+     - wclk is formed from the pin through two gates rather than behind lclk, and each data and address pin meets an
+       input inverter. A hand copy of the setup and hold deck at ss with 0.132 ns of hold at the pins gave 0
+       errors.
      - setup and hold bench at every corner
 
 Replica detector against a floating reference
