@@ -1,18 +1,19 @@
 .subckt replica_ml rsl pre_n det_en trim0 trim1 trim2 msen VDD VDDP VSS
 
 * REPLICA MATCH LINE
-* 16 cells stored as ones through word lines held high, loaded as a word. The far cell and its seven neighbours
-* compare against the replica search line, which falls on every search, and the other 8 against lines held high.
-* With 4 pulldowns the line reached the detector's trip only in the slow tail of its fall at ss. With 8 it passes
-* the trip while still falling fast, and the trim load sets the rest, whatever the key.
+* 16 cells stored as ones through word lines held high, loaded as a word. The far cell and its five neighbours
+* compare against the replica search line, which falls on every search, and the other 10 against lines held high.
+* With 4 pulldowns the line reached the detector's trip only in the slow tail of its fall at ss. Six pass the trip
+* while still falling fast; eight fired msen 30 ps earlier at ss but left f - T 19 mV smaller there, which the
+* combined mismatch row needs. The trim load sets the rest, whatever the key.
 xfar rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr1  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr2  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr3  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr4  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xr5  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr6  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
-xr7  rml VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xr6  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
+xr7  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xr8  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xr9  rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xr10 rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
@@ -25,7 +26,7 @@ xpre rml pre_n VDDP ml_precharge
 crml rml VSS 9f  $ match line wire estimate, as a word's
 
 * REPLICA SEARCH LINE LOAD
-* The other 8 cells of a column, with their match lines at ground so they only load the line.
+* The other 10 cells of a column, with their match lines at ground so they only load the line.
 xl1  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl2  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl3  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
@@ -34,6 +35,8 @@ xl5  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl6  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl7  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl8  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xl9  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
+xl10 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 crsl rsl VSS 14f  $ search line wire estimate, as a column's
 
 * TRIM LOAD

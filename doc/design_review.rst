@@ -189,7 +189,7 @@ R14 to R24. R22 belongs to the model and is still open.
      - serious
      - A per-block split of the energy cycle (make energy-split) showed the search-line drivers at 43% and the
        sense amplifiers at 27%. The sense amplifier and its hold latch were shrunk, the data and address latches
-       clock on write cycles only and the compare devices narrowed to 0.6 um. The energy bench gives SEE_ENERGY
+       clock on write cycles only and the compare devices narrowed to 0.6 um. The energy bench gives 7.29 pJ at tt
        against 8 pJ. The 7.0 pJ that leaves room for the drawn row's wiring is not reached and stands in
        signoff/pending.
      - energy bench; make energy-split and doc/notes/energy-split.md
@@ -198,7 +198,7 @@ R14 to R24. R22 belongs to the model and is still open.
        same design gave 3.475 ns.
      - serious
      - eval, pre_n and the latch clocks are formed from the clk pin instead of the clock gate's output, the
-       detector's mirror is low-Vt and 8 replica cells pull the replica line down. The delay bench gives SEE_DELAY
+       detector's mirror is low-Vt and 8 replica cells pull the replica line down. The delay bench gives 1.887 ns
        at ss.
      - delay bench at ss and tt
    * - R19

@@ -26,7 +26,8 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
   | replica_ml: own lines, far-end mismatch,   |-- msen ---^
   | trim[2:0] load, detector, msen latch       |
   +--------------------------------------------+
-  clk --> cam_seq clock gate --> phase_gen --> lclk, pre_n, eval, wr, clr
+  clk --> phase_gen --> lclk, wclk, pre_n, eval, wr, clr (gated by clamp)
+  clk --> cam_seq clock gate --> gclk --> phase_gen's late edge, cam_seq's registers
   sleep, rst_n --> cam_seq --> clamp, ready, power_gate (VDD -> VDDP)
 ```
 

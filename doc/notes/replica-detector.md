@@ -1,8 +1,8 @@
 # Replica detector
 
-The replica match line is a word of 16 cells stored as ones. Eight of them, from the far end, compare against the
-replica search line, which a 17th search-line driver pulls low on every search, and the other 8 against lines held
-high. The line falls from VDDP towards its floor, |Vtp| above ground, much faster than a word with one mismatch. The
+The replica match line is a word of 16 cells stored as ones. Six of them, from the far end, compare against the
+replica search line, which a 17th search-line driver pulls low on every search, and the other 10 against lines held
+high. Ten more cells load the replica search line, so it carries a column's 16. The line falls from VDDP towards its floor, |Vtp| above ground, much faster than a word with one mismatch. The
 detector compares it with a reference NMOS of 0.98 times the input's width whose gate is on VDDP, through a low-Vt
 PMOS mirror, and trips when the line has fallen 170 to 380 mV over the corners (block runs in the note on the
 replica detector offset). The msen latch sets on the trip, cuts the detector off and holds msen until eval falls,
@@ -14,17 +14,19 @@ rest. The note on the replica detector offset gives the trip and its spread at f
 
 ## Figures
 
-Margin bench at each corner (`signoff sim signoff/cam16x16.toml margin --corner C`) on the commit of this note, trim
-code 2 at every corner. The ss row gives in parentheses the same bench on c3dee7a, with 4 pulldowns and the
-standard-Vt mirror.
+Margin bench at each corner (`signoff sim signoff/cam16x16.toml margin --corner tt,ss,ff,fs,sf`) on the merged macro
+with six pulldowns, the commit that brought them, trim code 2 at every corner. The ss row gives in parentheses the
+same bench on c3dee7a, with 4 pulldowns, the standard-Vt mirror and the first cut's other blocks.
 
 | Corner | msen_ns | f_mv | t_mv | f_minus_t_mv | t_minus_d_mv | margin_mv | trim_code |
 |---|---|---|---|---|---|---|---|
-| tt | 1.026 | 358 | 144 | 215 | 182 | 396 | 2 |
-| ss | 1.597 (2.686) | 239 (319) | 115 | 124 (204) | 147 (147) | 270 (351) | 2 (2) |
-| ff | 0.829 | 496 | 165 | 331 | 212 | 543 | 2 |
-| fs | 1.244 | 362 | 131 | 231 | 166 | 397 | 2 |
-| sf | 0.917 | 382 | 164 | 218 | 206 | 424 | 2 |
+| tt | 1.013 | 366 | 124 | 242 | 165 | 407 | 2 |
+| ss | 1.626 (2.686) | 245 (319) | 101 (115) | 144 (204) | 133 (147) | 277 (351) | 2 (2) |
+| ff | 0.800 | 499 | 142 | 357 | 190 | 546 | 2 |
+| fs | 1.233 | 364 | 119 | 246 | 153 | 398 | 2 |
+| sf | 0.914 | 391 | 134 | 257 | 177 | 434 | 2 |
+
+The table below is from the detector's own branch, with 8 pulldowns and the first cut's other blocks.
 
 | Bench | This note's commit | c3dee7a |
 |---|---|---|
@@ -72,3 +74,9 @@ the kit's ss bins that are now known to be wrong (see the note on the match-line
    73 ps at ss and the energy saving for 13 mV of f - T. With 8, the same run (mismatch bench at ss, 10 samples)
    gave f - T from 107 to 148 mV, sigma 12.3 mV, mean less three sigma 90.7 mV, and T - d 120.4 mV, with no wrong
    read. The row asks for 30 samples at tt, ss, ff and fs, which we have not run.
+10. Six pulldowns, in the macro with the smaller sense amplifier, the early input clock and 0.6 um compare devices
+    merged, and with two more load cells so the replica search line carries 16 cells as a column does. The margin
+    bench gave f - T at ss of 143.5 mV against 124 mV with 8 (msen 1.626 ns after gclk against 1.597 ns), and 6
+    samples of the mismatch bench at ss gave a mean less three sigma of 85 mV against 80 mV with 8, before the two
+    load cells were added. This is the design now; the README names the run with every corner.
+
