@@ -40,8 +40,8 @@ blocks:
 	  for corner in tt ss ff fs sf; do $(PYTHON) benches/blocks/run_block.py benches/blocks/$$deck.sp $$corner || exit 1; done; \
 	done
 
-# The combined mismatch run at 200 samples, longer than CI allows. About 40 s of CPU a sample.
-MISMATCH_CORNERS ?= ff
+# The combined mismatch run at 200 samples, longer than CI allows: about 40 s of CPU and 2.9 GB a sample. Run it alone.
+MISMATCH_CORNERS ?= ss
 mismatch-200:
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples 200 -j $(JOBS) --out build/mismatch_200
 

@@ -327,11 +327,11 @@ bench. The draft was dropped in block runs for the same reasons before the readi
 Run time
 --------
 
-Wall time of each whole-macro run in the sign-off run of commit 1de1682 (four runs at a time on eight cores), from
-ngspice's rusage: the time in all, the part spent reading the macro in, and the accepted time points. The wake deck
-at sf ran past its 45-minute limit there, with its operating point alone taking about 30 minutes; the retention
-deck's two runs each solve an operating point. The margin
-bench took 324 to 339 s a corner and the model bench 301 to 511 s.
+Wall time of each whole-macro run in the sign-off run of `make check` on a clean clone of commit c42a5fa (five runs
+at a time on eight cores), from ngspice's rusage: the time in all, the part spent reading the macro in, and the
+accepted time points. The command benches print no rusage, so their times come from the file times of their run
+folders: the margin bench took 565 s for its five corners, the model bench 395 s, the sense bench's 30 samples 307 s
+and the combined mismatch bench's 120 samples about 6,400 s. The flow script took 55 s.
 
 .. list-table::
    :header-rows: 1
@@ -343,70 +343,101 @@ bench took 324 to 339 s a corner and the model bench 301 to 511 s.
      - Accepted time points
    * - function
      - tt
-     - 1,207
-     - 202
-     - 5,949
+     - 539
+     - 16
+     - 6,234
    * - function
      - ss
-     - 1,176
-     - 200
-     - 5,699
+     - 546
+     - 16
+     - 5,740
    * - function
      - ff
-     - 1,240
-     - 203
-     - 6,193
+     - 531
+     - 15
+     - 6,331
    * - function
      - fs
-     - 1,132
-     - 197
-     - 5,747
+     - 490
+     - 15
+     - 5,904
    * - function
      - sf
-     - 1,407
-     - 216
-     - 6,188
+     - 620
+     - 16
+     - 6,384
    * - wake, with the sleep entry
      - tt
-     - 1,130
-     - 204
-     - 3,878
+     - 331
+     - 15
+     - 4,049
    * - wake, with the sleep entry
      - ss
-     - 1,598
-     - 217
-     - 3,747
+     - 323
+     - 16
+     - 3,766
    * - wake, with the sleep entry
      - ff
-     - 1,177
-     - 214
-     - 4,008
+     - 328
+     - 14
+     - 4,125
    * - wake, with the sleep entry
      - fs
-     - 1,028
-     - 217
-     - 3,746
+     - 284
+     - 14
+     - 3,851
+   * - wake, with the sleep entry
+     - sf
+     - 364
+     - 15
+     - 4,193
+   * - setup and hold
+     - tt
+     - 119
+     - 13
+     - 1,281
+   * - setup and hold
+     - ss
+     - 118
+     - 13
+     - 1,215
+   * - setup and hold
+     - ff
+     - 116
+     - 13
+     - 1,299
+   * - setup and hold
+     - fs
+     - 102
+     - 14
+     - 1,217
+   * - setup and hold
+     - sf
+     - 156
+     - 13
+     - 1,374
    * - delay
      - tt
-     - 362
-     - 217
-     - 842
+     - 167
+     - 14
+     - 1,642
    * - delay
      - ss
-     - 376
-     - 214
-     - 820
+     - 165
+     - 14
+     - 1,630
    * - energy
      - tt
-     - 313
-     - 220
-     - 595
+     - 67
+     - 14
+     - 625
    * - retention, two runs
      - ff
-     - 1,345
-     - 70 (second run)
-     - 3,490
+     - 375
+     - 5 (second run)
+     - 3,534
 
-The whole check took about 110 minutes on eight cores, over the 30-minute aim. It holds about 20,000 s of CPU time,
-so it would not fit the two-hour CI limit on two cores. The operating points of the two decks that start asleep and
-the read-in of every whole-macro run are the next costs to remove.
+The whole `.ci/run` took 45.5 minutes on eight cores (218 minutes of user CPU time), against about 110 minutes for
+the first cut's check, which held fewer benches. The combined mismatch bench is now the largest part, at about
+half of the CPU time, and the function deck the longest single run. On two cores the check would take about two
+hours, over the CI limit. The 30-minute aim is not reached.

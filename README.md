@@ -34,37 +34,44 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
 ## Results
 
 All figures are from schematics with estimated wire loads (no layout is drawn yet), in the run of `make check` on a
-clean clone of commit 1de1682 (`signoff run signoff/cam16x16.toml -j 4` on eight cores, about 110 minutes in all).
+clean clone of commit c42a5fa with an empty HOME (`.ci/run`, five simulations at a time on eight cores, 45.5
+minutes). `signoff run signoff/cam16x16.toml` ended SIGNOFF PASS and `signoff run signoff/cam_row.toml` SIGNOFF OPEN,
+because the unit row is not drawn yet.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Search errors, whole macro | 0 | 0 | all five corners | met |
 | Search errors at typical | 0 | 0 | tt | met |
-| Match to one-mismatch margin at msen, after trim | at least 150 mV | 370 mV | fs (ss 374, tt 397, sf 461, ff 488) | met |
-| Margin at the mid code (datasheet figure) | none | 375 to 497 mV | fs to ff | measured |
+| Search errors read 3.0 ns after the clk pin (project row) | 0 | 0 | all five corners | met |
+| Match to one-mismatch margin at msen, after trim | at least 150 mV | 276.8 mV | ss (tt 406.9, fs 398.4, sf 433.6, ff 546.3) | met |
+| Margin at the mid code (datasheet figure) | none | 279.8 to 550.8 mV | ss to ff | measured |
 | Trim code that the rule picks, held by the decks (project row) | exactly 2 | 2 | all five corners | met |
-| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 13.4 mV | tt | met |
-| Search delay, clock edge to a valid vector | at most 3.0 ns | 2.955 ns | ss | met, 45 ps to spare |
-| Search delay, stretch | at most 2.0 ns | 1.70 ns | tt | met (stretch) |
-| Search energy, every word missing in all 16 bits | at most 8 pJ | 9.29 pJ | tt | missed, open |
-| Wake to the first correct vector | at most 30 ns | 22.8 ns | ss (tt 21.4, ff 21.0, fs 21.8; sf timed out) | met where measured |
-| Retention current, all 256 bits held | at most 5 uA | 1.12 uA | ff (VDDP from 0.9 V; 0.93 uA from 0 V) | met |
-| Matched-cell guard (project row) | at least 150 mV | 218 mV | fs, 1.98 V, 85 C | met |
-| f - T and T - d at msen (project rows) | at least 75 mV | 215 and 133 mV | fs and ss | met |
-| Wake and sleep-entry errors (project rows) | 0 | 0 | tt, ss, ff, fs (sf timed out) | met where measured |
+| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 14.6 mV | tt | met |
+| f - T and T - d at msen (project rows) | at least 75 mV | 143.5 and 133.2 mV | ss | met |
+| f - T and T - d with every block's mismatch, mean less 3 sigma of 30 samples (project rows) | at least 75 mV | 87.9 and 94.7 mV | ss (tt, ff, fs higher) | met |
+| Search delay, clock edge to a valid vector | at most 3.0 ns | 1.887 ns | ss | met |
+| Search delay, stretch | at most 2.0 ns | 1.194 ns | tt | met (stretch) |
+| Search energy, every word missing in all 16 bits | at most 8 pJ | 7.29 pJ | tt | met |
+| Setup and hold bench errors and msen errors (project rows) | 0 | 0 and 0 | all five corners | met |
+| Setup and hold that the pins had in that bench (project rows) | at most 0.5 and 0.3 ns | 0.496 and 0.283 ns | ss and sf | met |
+| Wake to the first correct vector | at most 30 ns | 21.82 ns | ss (tt 21.04, ff 20.76, fs 21.38, sf 20.86) | met |
+| Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners | met |
+| Retention current, all 256 bits held | at most 5 uA | 0.99 uA | ff (VDDP from 0.9 V; 0.86 uA from 0 V) | met |
+| Matched-cell guard (project row) | at least 150 mV | 205.5 mV | fs, 1.98 V, 85 C | met |
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
 | Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |
-| Model margin against the transistors | at most 15% | 11.2% | sf (tt 3.3, ss 1.6, ff 6.5, fs 7.0) | met |
+| Model margin against the transistors | at most 15% | 6.16% | fs (tt 4.88, ss 3.67, ff 2.01, sf 4.89) | met |
 
-The wake bench at sf ran past its 45-minute limit in that run, so wake_ns, wake_errors and sleep_entry_errors
-have no figure at sf from it. Its operating point alone took about 30 minutes at sf, where the whole wake run at tt took 19. The
-bench now has 90 minutes, and sign-off runs five simulations at a time on this machine instead of four. The wake deck at sf had not been run to its end with the operating point when this was
-written. search_energy_pj is missed and stands in signoff/pending with the other open items, which CI prints.
+The planted faults (standard-Vt compare devices, which the guard bench catches, and ready held low in WAKE, which
+the logic bench catches) were caught in the same run. The open items, which CI prints from signoff/pending, are the
+drawn unit row with its extracted margin and layout fault, the model's own timing and its fault, the 7.0 pJ of
+energy that leaves room for the row's wiring, the trim's small range, a wake current budget at one crossing, the
+200-sample mismatch run and the 30-minute aim for CI.
 
-Sign-off holds 12 whole-macro runs of about 3.8 GB each, 10 runs of the array and many small decks. Each
-whole-macro run spends about 200 s reading the macro in before its first time point, and the two decks that start
-asleep also solve an operating point. The note on sign-off run time gives the costs and what was done about them;
-on a machine with two cores the check would not finish in two hours.
+Earlier ss figures of the array (the first cut's 2.955 ns delay among them) came from a cell pulldown in kit bins
+that the ss section models wrongly; the note on the pulldown bin at ss gives the details. Each whole-macro run now
+reads the macro in in about 15 s, and the decks that start asleep skip the operating point, so the check takes 218
+minutes of CPU time. On a machine with two cores it would come close to the two-hour CI limit.
 
 ## Set-up
 
@@ -96,5 +103,8 @@ signoff/pending, which CI prints.
 | doc/ | datasheet, design review table and design notes |
 
 Useful targets besides the two above: `make cell-sweep` (pulldown length and compare width), `make blocks` (write
-and power-gate block decks at five corners), `make logic-bench`, `make flow-bench`, and `make levels` and
-`make benches`, which rewrite the generated netlists and decks.
+and power-gate block decks at five corners), `make energy-split` (the energy bench's search by block),
+`make crossings` (each block's shortest bench at the crossings of supply, temperature and passives),
+`make mismatch-200` (the combined mismatch bench at 200 samples; run it alone, each sample holds 2.9 GB),
+`make logic-bench`, `make flow-bench`, and `make levels` and `make benches`, which rewrite the generated netlists
+and decks.

@@ -46,8 +46,8 @@ restores the lines.
 
 These windows are what the setup and hold bench drives. Every input carries its value only from its setup before
 the clk pin's edge to 0.3 ns after it, and the complement outside, through writes and searches with 0, 1 and 16
-mismatched bits. It read every vector right at tt, ss, ff, fs and sf (`signoff sim` runs of commit c522672), with
-no pin given more than the stated setup or hold. The input latches close on a clock taken from the clk pin two
+mismatched bits. It read every vector right at tt, ss, ff, fs and sf in the sign-off run of commit c42a5fa, where
+the longest setup that a pin had was 0.496 ns (ss) and the longest hold 0.283 ns (sf). The input latches close on a clock taken from the clk pin two
 gates after it, and reopen only after the cycle's evaluate and write phases have ended.
 
 ## Trim
@@ -61,18 +61,21 @@ code to use, up to 7. The margin bench picks its code by this rule.
 ## Electrical figures
 
 Figures from the schematic with estimated wire loads, from the run of `make check` on a clean clone of commit
-1de1682. No layout has been extracted yet.
+c42a5fa. No layout has been extracted yet.
 
 | Figure | Value | Corner |
 |---|---|---|
-| search delay, clk to a valid vector | 2.955 ns | ss, 1.62 V, -40 C |
-| search delay | 1.70 ns | tt, 1.8 V, 25 C |
-| search energy, every word missing in all 16 bits, key inverted | 9.29 pJ | tt |
-| match to one-mismatch margin at msen, trim code 2 | 370 to 488 mV | fs to ff |
-| sense threshold below VDDP, 30 samples | sigma 13.4 mV | tt |
-| wake, sleep pin low to the first correct vector | 21.0 to 22.8 ns | ff to ss (sf not measured in that run) |
-| peak supply current on wake | 13.0 mA | ff |
-| retention current, clock running | 1.12 uA | ff, 1.98 V, 85 C |
+| search delay, clk to a valid vector | 1.887 ns | ss, 1.62 V, -40 C |
+| search delay | 1.194 ns | tt, 1.8 V, 25 C |
+| search energy, every word missing in all 16 bits, key inverted | 7.29 pJ | tt |
+| match to one-mismatch margin at msen, trim code 2 | 276.8 to 546.3 mV | ss to ff |
+| the same margin with every block's mismatch, mean less 3 sigma of f - T | 87.9 mV above the threshold | ss, 30 samples |
+| sense threshold below VDDP, 30 samples | sigma 14.6 mV | tt |
+| wake, sleep pin low to the first correct vector | 20.76 to 21.82 ns | ff to ss |
+| peak supply current on wake | 12.7 mA | sf |
+| retention current, clock running | 0.99 uA | ff, 1.98 V, 85 C |
 | trim code chosen by the rule above | 2 | every process corner at 25 C, 1.8 V |
 
-The search energy is above its 8 pJ limit.
+The retention current is the macro's own VDD current. In sleep the clk pin still drives about 17 fF of gates on the
+unpowered VDDP (the input latch clock and the phase gates), which at 100 MHz and 1.98 V costs the clock's driver
+about 3 uA more (a hand deck of the early latch clock's review; not simulated in sign-off).

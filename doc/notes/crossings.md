@@ -33,9 +33,10 @@ One run of `make crossings` at commit d8e2b6c, all on the schematic. No row fail
 
 The power gate block deck reads VDDP 24% (ff_low_supply) and 29% (ss_passives_low) short of VDD 5 ns after its wake
 step. The same deck at the locked ss and fs corners gives 30% and 28% (hand runs of benches/blocks/run_block.py at
-the same commit), so this is not a crossing effect. The wake bench, which counts from the sleep pin to the first
-correct vector, holds its row at every locked corner. The peak wake current at ss_high_supply, 21.0 mA, is 1 mA above
-the plan's 20 mA budget for the wake current, which no row of the specification holds.
+the same commit), so this is not a crossing effect, and the whole-macro wake bench reads VDDP within 0.15% of VDD
+5 ns after E0 at every locked corner (the sign-off run that the README names). We have not traced why the block
+deck differs. Its peak wake current at ss_high_supply, 21.0 mA, is 1 mA above the plan's 20 mA budget, which no row
+of the specification holds. It stands in signoff/pending.
 
 ## Not run at the crossings
 

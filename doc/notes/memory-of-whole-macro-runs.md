@@ -17,3 +17,11 @@ one simulation per 7 GB. Four whole-macro runs and a margin run together (about 
 one alone, so the target now allows one simulation per 4.6 GB (five on this machine, 19 GB if all five are whole-macro
 runs, which has not been tried), and no more than there are cores. The decks keep
 their short save lists.
+
+## Runs beside sign-off
+
+A clean-clone run of `.ci/run` at commit d8e2b6c lost its function and setup-and-hold runs to the out-of-memory
+handler (kernel log, each ngspice at about 3.6 GB), because we ran the crossings and then the 200-sample mismatch
+target beside it. A mismatch sample of the margin deck holds 2.9 GB, not the few hundred MB of the same deck without
+mismatch, since every transistor then takes its own draw. Five sign-off jobs and three such samples need about
+27 GB. That run was stopped and repeated alone. The 200-sample target and the crossings must run on their own.

@@ -70,4 +70,6 @@ sim` at 85884b9), where the operating-point start had taken 1,130 s and given 21
 
 ## Still open
 
-The function deck is now the long pole, at about 1,000 s a corner with its 0.1 ns step limit.
+The clean-clone run of `.ci/run` at commit c42a5fa took 45.5 minutes on eight cores and 218 minutes of CPU time.
+The function deck is the longest single run, at 490 to 620 s a corner with its 0.1 ns step limit, and the combined
+mismatch bench's 120 samples take about half of the CPU time. The specification's 30-minute aim is not reached.

@@ -1,0 +1,52 @@
+# Combined mismatch of the match path
+
+The margin rows hold the far-end one-mismatch fall f, the matched droop d and the sense threshold T at each corner
+without mismatch. A part has one replica detector, one replica line and a sense amplifier and 16 cells per word,
+each with its own mismatch, so f - T and T - d are also held as the mean less three sigma of 30 fixed-seed samples
+in which all of them vary together.
+
+## Bench
+
+benches/mismatch.py is a command bench. For each sample it runs the margin bench's search deck once (the array with
+its search-line drivers, the replica with its detector, phase_gen and power_gate, two searches, the second with the
+key) with the kit's mismatch switched on, and reads f, d and msen at the second search. It then runs the sense
+bench's threshold deck for T. The threshold deck runs under a seed moved by a fixed offset. Each deck draws its
+devices' mismatch in netlist order from its seed, so with one seed for both the threshold deck's sense amplifier
+and the search deck's first devices would take the same draws. In two samples with one seed, f and T moved
+together by 12 to 14 mV. The two figures come from different devices in the macro too, so with separate seeds
+their difference has the spread it has in a part.
+
+- The trim code is 2, the code the whole-macro decks hold. A part whose own trim search picks another code is not
+  covered, because the trim search costs up to eight runs of the deck a sample.
+- The deck is the margin deck, with all 16 words, and not a cut-down row. A sample takes about 40 s of CPU and
+  2.9 GB. A deck with two rows and lumped loads for the other 14 would first have to be matched to this one at
+  every corner.
+- The rows run at tt, ss, ff and fs. The detector's worst case in the design review was at ff, T - d is tightest at
+  ss and f - T at fs.
+
+## Results
+
+30 samples at each corner in the sign-off run of `make check` on a clean clone of commit c42a5fa (the run that the
+README names), schematic. Mean and sigma are taken from the mean less and plus three sigma that signoff reports.
+
+| Corner | f - T mean (mV) | f - T sigma (mV) | f - T mean less 3 sigma (mV) | T - d mean (mV) | T - d sigma (mV) | T - d mean less 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 240.9 | 17.7 | 187.8 | 161.8 | 13.6 | 121.1 |
+| ss | 142.8 | 18.3 | 87.9 | 130.6 | 12.0 | 94.7 |
+| ff | 358.4 | 19.2 | 300.9 | 186.2 | 14.9 | 141.4 |
+| fs | 245.5 | 16.7 | 195.4 | 150.2 | 11.8 | 114.8 |
+
+Both rows hold at every corner, with ss the tightest (f - T 12.9 mV above its 75 mV limit). The 120 samples took
+about 6,400 s of wall time in all, five at a time on eight cores.
+
+## Runs before the final design
+
+- With 8 replica pulldowns, 6 samples at ss gave f - T of 80 mV mean less three sigma, and with 6 pulldowns 85 mV
+  (`signoff sim ... mismatch --corner ss --samples 6`, before and after the change to six).
+- The detector's own branch found 70.9 mV at ss with all 16 replica cells on the replica search line (10 samples),
+  which is why the replica kept fewer pulldowns.
+
+## 200 samples
+
+`make mismatch-200` runs 200 samples at one corner, ss unless MISMATCH_CORNERS names others. We started it at ss beside a sign-off run, which made the machine run out of memory (note on the memory of
+whole-macro runs), and stopped it. It has not been run to its end, and it stands in signoff/pending.
