@@ -161,12 +161,15 @@ def vector_checks(checks, label="errors", prefix="s"):
     """checks: [(time_ns, expected vector)]. Counts vectors that differ in any bit."""
     lines = ["meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2", f"let {label} = 0"]
     for number, (time, expected) in enumerate(checks):
-        for index in range(WORDS):
-            lines.append(f"meas tran {prefix}{number}_{index} find v(match{index}) at={time:.3f}n")
-        terms = " + ".join(f"abs(({prefix}{number}_{index} gt half) - {bit(expected, index)})" for index in range(WORDS))
-        lines.append(f"let wrong = {terms}")
-        lines.append(f"let {label} = {label} + (wrong gt 0)")
+        lines += read_vector(f"{prefix}{number}", f"{time:.3f}n", expected, label)
     return lines
+
+
+def read_vector(name, at, expected, label):
+    """Reads the 16 outputs at a time and adds one to label when any bit differs from expected."""
+    lines = [f"meas tran {name}_{word} find v(match{word}) at={at}" for word in range(WORDS)]
+    terms = " + ".join(f"abs(({name}_{word} gt half) - {bit(expected, word)})" for word in range(WORDS))
+    return lines + [f"let wrong = {terms}", f"let {label} = {label} + (wrong gt 0)"]
 
 
 def strobe_checks(commands, after_ns, label, prefix):
@@ -178,11 +181,7 @@ def strobe_checks(commands, after_ns, label, prefix):
             continue
         lines.append(f"meas tran {prefix}clk{index} when v(clk)=half rise=1 from={edge(index) - 1:.3f}n")
         lines.append(f"let strobe = {prefix}clk{index} + {after_ns}e-9")
-        for word in range(WORDS):
-            lines.append(f"meas tran {prefix}{index}_{word} find v(match{word}) at=$&strobe")
-        terms = " + ".join(f"abs(({prefix}{index}_{word} gt half) - {bit(command.expect, word)})" for word in range(WORDS))
-        lines.append(f"let wrong = {terms}")
-        lines.append(f"let {label} = {label} + (wrong gt 0)")
+        lines += read_vector(f"{prefix}{index}", "$&strobe", command.expect, label)
     return lines
 
 
