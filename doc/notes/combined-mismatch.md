@@ -48,5 +48,13 @@ about 6,400 s of wall time in all, five at a time on eight cores.
 
 ## 200 samples
 
-`make mismatch-200` runs 200 samples at one corner, ss unless MISMATCH_CORNERS names others. We started it at ss beside a sign-off run, which made the machine run out of memory (note on the memory of
-whole-macro runs), and stopped it. It has not been run to its end, and it stands in signoff/pending.
+`make mismatch-200` runs 200 samples at one corner, ss unless MISMATCH_CORNERS names others. A first start beside a
+sign-off run made the machine run out of memory (note on the memory of whole-macro runs) and was stopped. The run
+at ss on its own at commit 5b225e9, five samples at a time, gave:
+
+| Figure | Mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Range of the 200 samples (mV) | Row |
+|---|---|---|---|---|---|
+| f - T | 143.5 | 15.6 | 96.9 | 106.3 to 188.2 | at least 75 |
+| T - d | 133.1 | 11.8 | 97.8 | 97.0 to 161.3 | at least 75 |
+
+Wrong reads over the 200 samples: 0.
