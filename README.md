@@ -65,8 +65,8 @@ because the unit row is not drawn yet.
 The planted faults (standard-Vt compare devices, which the guard bench catches, and ready held low in WAKE, which
 the logic bench catches) were caught in the same run. The open items, which CI prints from signoff/pending, are the
 drawn unit row with its extracted margin and layout fault, the model's own timing and its fault, the 7.0 pJ of
-energy that leaves room for the row's wiring, the trim's small range, a wake current budget at one crossing, the
-200-sample mismatch run and the 30-minute aim for CI.
+energy that leaves room for the row's wiring, the trim's small range, a wake current budget at one crossing and the
+30-minute aim for CI.
 
 Earlier ss figures of the array (the first cut's 2.955 ns delay among them) came from a cell pulldown in kit bins
 that the ss section models wrongly; the note on the pulldown bin at ss gives the details. Each whole-macro run now
