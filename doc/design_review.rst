@@ -182,7 +182,7 @@ R14 to R24. R22 belongs to the model and is still open.
      - The margin deck fed VDDP from an ideal source.
      - serious
      - The margin, mismatch and model decks take VDDP through power_gate with its decoupling, and the margin bench
-       prints the VDDP droop from the end of precharge to msen (vddp_droop_mv, 7.5 mV at tt).
+       prints the VDDP droop from the end of precharge to msen (vddp_droop_mv, 7.4 to 11.7 mV over the five corners in the sign-off run of c42a5fa).
      - margin bench at every corner
    * - R17
      - Search energy 9.29 pJ against 8 pJ, with no room for layout.
