@@ -8,9 +8,9 @@ export TMPDIR ?= /tmp
 # the speed of one alone, so sign-off runs one simulation per 4.6 GB, and no more than there are cores.
 JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4.6))))")
 
-.PHONY: all check levels benches function cell-sweep blocks mismatch-200 crossings test signoff clean
+.PHONY: all check levels benches layout function cell-sweep blocks mismatch-200 crossings test signoff clean
 
-all: levels benches cam-seq function
+all: levels benches cam-seq layout function
 
 include mk/logic.mk
 
@@ -22,8 +22,15 @@ levels:
 benches:
 	$(PYTHON) scripts/make_benches.py
 
+# LAYOUT
+# The drawn row; signoff runs its DRC, LVS and extraction from this GDS, which is not committed.
+layout: build/gds/cam_row.gds
+
+build/gds/cam_row.gds: layout/cam_row.py layout/match_sa.py layout/draw.py
+	$(PYTHON) layout/cam_row.py $@
+
 # MAIN JOB
-function: cam-seq
+function: cam-seq layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # DESIGN SWEEPS
@@ -56,10 +63,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run, and a failure in one still lets the others run.
-signoff: cam-seq
+signoff: cam-seq layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
-check: cam-seq test signoff
+check: cam-seq layout test signoff
 
 clean:
 	rm -rf build

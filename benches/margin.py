@@ -92,7 +92,7 @@ def circuit(code, key=KEY, words=WORDS):
         lines.append(source_line(f"vkey{index}", key))
         lines.append(f"xbuf_key{index} key{index}_src 0 0 vbuf vbuf key{index} sky130_fd_sc_hd__buf_2")
         lines.append(f"xsl{index} key{index} lclk eval 0 sl{index} slb{index} vddp 0 sl_driver")
-    lines += ["", "* REPLICA", "xslr 0 lclk eval 0 rsl rslb vddp 0 sl_driver", "crslb rslb 0 14f  $ unused line, loaded as a column",
+    lines += ["", "* REPLICA", "xslr 0 lclk eval 0 rsl rslb vddp 0 sl_driver", "crslb rslb 0 19f  $ unused line, loaded as a column",
               "xreplica rsl pre_n eval trim0 trim1 trim2 msen vdd vddp 0 replica_ml"]
     lines += [f"vtrim{index} trim{index} 0 {{vdd*{bit(code, index)}}}" for index in range(3)]
     pairs = " ".join(f"sl{index} slb{index}" for index in range(16))
@@ -205,9 +205,25 @@ def side_margins(fall, droop, threshold):
     return fall - droop, fall - threshold, threshold - droop
 
 
+def defines(netlist, name):
+    """True where the netlist, or a file that it includes, holds a subcircuit of that name."""
+    pattern = re.compile(rf"(?im)^\.subckt\s+{name}\s")
+    text = Path(netlist).read_text()
+    included = re.findall(r"(?im)^\.include\s+(\S+)", text)
+    return bool(pattern.search(text)) or any(pattern.search(Path(path).read_text()) for path in included
+                                             if Path(path).is_file())
+
+
+def flat_names(body):
+    """Inner nets of the bits as an extracted row names them (xbit3.x becomes xbit3_x)."""
+    return re.sub(r"(xword\d+\.xbit\d+)\.(\w+)", r"\1_\2", body)
+
+
 class Runner:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = Path(folder), Path(header).read_text(), Path(netlist)
+        # A drawn row comes extracted and flat in the netlist; the schematic row is included only where it does not.
+        self.extracted_row = defines(netlist, "cam_row")
 
     def corner(self):
         """The supply and temperature of the header's corner."""
@@ -220,8 +236,9 @@ class Runner:
     def deck(self, name, body):
         """Runs a deck body with the corner's header."""
         head = self.header
-        text = (f"* cam16x16 margin {name}\n{head}.include {self.netlist}\n.include {ROOT}/cells/cam_array.sp\n"
-                f".include {ROOT}/cells/cam_row.sp\n{body}.end\n")
+        row = "" if self.extracted_row else f".include {ROOT}/cells/cam_row.sp\n"
+        body = flat_names(body) if self.extracted_row else body
+        text = f"* cam16x16 margin {name}\n{head}.include {self.netlist}\n.include {ROOT}/cells/cam_array.sp\n{row}{body}.end\n"
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=3600)

@@ -17,31 +17,15 @@ rclr  clr_src  clr 1k
 vclamp clamp 0 0
 
 * MATCH LINE
-* Every cell stores 1 (written at the start) against sl high and slb low, so every pulldown is off.
+* The drawn row, so the line and the reference carry their extracted wiring. Every bit stores 1 (written at the
+* start) against sl high and slb low, so every pulldown is off.
 vwl  wl_src 0 pwl(0 0 0.1n 0 0.2n {vdd} 0.8n {vdd} 0.9n 0)
 rwl  wl_src wl 1k
 vbl  bl  0 {vdd}
 vblb blb 0 0
 vsl  sl  0 {vdd}
 vslb slb 0 0
-xc1  ml wl bl blb sl slb VDD 0 cam_cell
-xc2  ml wl bl blb sl slb VDD 0 cam_cell
-xc3  ml wl bl blb sl slb VDD 0 cam_cell
-xc4  ml wl bl blb sl slb VDD 0 cam_cell
-xc5  ml wl bl blb sl slb VDD 0 cam_cell
-xc6  ml wl bl blb sl slb VDD 0 cam_cell
-xc7  ml wl bl blb sl slb VDD 0 cam_cell
-xc8  ml wl bl blb sl slb VDD 0 cam_cell
-xc9  ml wl bl blb sl slb VDD 0 cam_cell
-xc10 ml wl bl blb sl slb VDD 0 cam_cell
-xc11 ml wl bl blb sl slb VDD 0 cam_cell
-xc12 ml wl bl blb sl slb VDD 0 cam_cell
-xc13 ml wl bl blb sl slb VDD 0 cam_cell
-xc14 ml wl bl blb sl slb VDD 0 cam_cell
-xc15 ml wl bl blb sl slb VDD 0 cam_cell
-xc16 ml wl bl blb sl slb VDD 0 cam_cell
-cwire ml 0 9f  $ estimated match line wire
-xpre ml pre_n VDDP ml_precharge
+xrow VDD VDDP 0 sl slb sl slb sl slb sl slb sl slb sl slb sl slb sl slb sl slb sl slb sl slb sl slb sl slb sl slb sl slb sl slb bl blb bl blb bl blb bl blb bl blb bl blb bl blb bl blb bl blb bl blb bl blb bl blb bl blb bl blb bl blb bl blb wl pre_n msen clr clamp match cam_row
 
 * FALL INJECTION
 * A PMOS switch sets the floating line to vdd - dv after precharge, since an NMOS would not pass a level
@@ -50,11 +34,10 @@ xpre ml pre_n VDDP ml_precharge
 vforce force 0 {vdd-dv}
 vsw   sw_src 0 pwl(0 {vdd} 2.2n {vdd} 2.3n 0 2.7n 0 2.8n {vdd})
 rsw   sw_src sw 1k
-xsw   ml sw inj VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw   xrow.ml sw inj VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 rinj  inj force 2k
 
-* SENSE AMPLIFIER
-xsa ml msen pre_n clr clamp match VDDP 0 match_sa
+* LOAD
 cload match 0 10f
 
 .control
@@ -83,8 +66,8 @@ while steps < 12
   set force_level = "$&force_level"
   alter vforce dc = $force_level
   tran 2p 4n 0 5p
-  linearize v(ml) v(VDDP) v(match)
-  let fall = v(VDDP)[1495] - v(ml)[1495]
+  linearize v(xrow.ml) v(VDDP) v(match)
+  let fall = v(VDDP)[1495] - v(xrow.ml)[1495]
   let decided_match = v(match)[1999] gt v(VDDP)[1999] / 2
   set fall = "$&fall"
   set decided_match = "$&decided_match"

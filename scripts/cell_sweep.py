@@ -25,7 +25,7 @@ ROW = """* one match line: 16 cells, far-end mismatch in bit 0
 vdd vdd 0 {vdd}
 xpre ml pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 vpre pre_n 0 pwl(0 0 1n 0 1.05n {vdd})
-cml ml 0 9f  $ wire estimate
+cml ml 0 14f  $ the drawn row's match-line wiring, extracted
 xfar ml 0 0 vdd sl0 vdd vdd 0 cam_cell
 {others}
 vsl sl_src 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)

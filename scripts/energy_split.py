@@ -215,7 +215,8 @@ def build(corner=CORNER):
         text, sources = split_level(path.read_text(), level, LEVELS[level])
         (OUT / f"{level}.sp").write_text(text)
         currents += current_names(level, sources)
-    deck_text = DECK.read_text()
+    # The deck names the bits' nodes as the extracted row does; this copy runs the schematic row.
+    deck_text = re.sub(r"(xbit\d+)_(d|db|x)\b", r"\1.\2", DECK.read_text())
     deck = OUT / "energy_split.sp"
     deck.write_text(split_deck(deck_text, currents, window_of(deck_text), corner))
     (OUT / ".spiceinit").write_text(SPICEINIT)

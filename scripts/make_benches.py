@@ -146,14 +146,19 @@ def asleep_ic():
     return [f".ic v({node})={{vdd*{level}}}" for node, level in SLEEP_LEVELS.items()]
 
 
+def cell_node(word, index, node):
+    """A bit's inner node. The row is drawn, and its extracted netlist is flat, so xbit3.d is named xbit3_d."""
+    return f"xdut.xarray.xword{word}.xbit{index}_{node}"
+
+
 def array_ic(words, vdd_node="vdd"):
     """Initial conditions that store words in the array."""
     lines = []
     for word, value in enumerate(words):
         for index in range(BITS):
-            cell = f"xdut.xarray.xword{word}.xbit{index}"
             level = bit(value, index)
-            lines.append(f".ic v({cell}.d)={{vdd*{level}}} v({cell}.db)={{vdd*{1 - level}}}")
+            lines.append(f".ic v({cell_node(word, index, 'd')})={{vdd*{level}}} "
+                         f"v({cell_node(word, index, 'db')})={{vdd*{1 - level}}}")
     return lines
 
 
@@ -209,7 +214,7 @@ def awake_start():
 
 
 def cleared_array():
-    return [f".ic v(xdut.xarray.xword{word}.xbit{index}.d)=0 v(xdut.xarray.xword{word}.xbit{index}.db)={{vdd}}"
+    return [f".ic v({cell_node(word, index, 'd')})=0 v({cell_node(word, index, 'db')})={{vdd}}"
             for word in range(WORDS) for index in range(BITS)]
 
 

@@ -28,8 +28,8 @@ def cam_row():
     ports = SUPPLIES + search_pairs() + bit_pairs() + ["wl", "pre_n", "msen", "clr", "clamp", "match"]
     lines = [HEAD + f".subckt cam_row {' '.join(ports)}", "", "* CELLS", "* Bit 0 sits at the far end of the match line from the sense amplifier."]
     lines += [f"xbit{bit} ml wl bl{bit} blb{bit} sl{bit} slb{bit} VDD VSS cam_cell" for bit in range(BITS)]
-    lines += ["", "* MATCH LINE", "xpre ml pre_n VDDP ml_precharge", "cml ml VSS 9f  $ wire estimate, 16 cells of 4.6 um at 0.12 fF/um",
-              "xsa ml msen pre_n clr clamp match VDDP VSS match_sa", "", ".ends cam_row", ""]
+    lines += ["", "* MATCH LINE", "* The row is drawn, so its wiring comes from the extraction and the schematic carries no estimate.",
+              "xpre ml pre_n VDDP ml_precharge", "xsa ml msen pre_n clr clamp match VDDP VSS match_sa", "", ".ends cam_row", ""]
     return "\n".join(lines)
 
 
@@ -38,8 +38,8 @@ def cam_array():
     lines = [HEAD + f".subckt cam_array {' '.join(ports)}", "", "* WORDS", "* Word 15 is the farthest from the search-line drivers."]
     pairs = " ".join(search_pairs() + bit_pairs())
     lines += [f"xword{word} VDD VDDP VSS {pairs} wl{word} pre_n msen clr clamp match{word} cam_row" for word in range(WORDS)]
-    lines += ["", "* COLUMN WIRES", "* Estimates: 16 rows of 3.2 um at 0.12 fF/um, plus the run to the drivers."]
-    lines += [f"c{name} {name} VSS 8f" for name in search_pairs() + bit_pairs()]
+    lines += ["", "* COLUMN WIRES", "* Estimates of the run to the drivers. Each row's own piece of the column is in the row's extraction."]
+    lines += [f"c{name} {name} VSS 2f" for name in search_pairs() + bit_pairs()]
     lines += ["", "* SENSE ENABLE AND PRECHARGE WIRES", "* Estimates along the sense amplifier column, 16 words of 3.2 um and 60 um of feed.",
               "cmsen msen VSS 14f", "cpre_n pre_n VSS 14f", "cclr clr VSS 10f", "", ".ends cam_array", ""]
     return "\n".join(lines)
@@ -56,7 +56,7 @@ def cam16x16():
     lines += ["", "* REPLICA", "* The 17th driver has its key tied low, so its line falls on every search.",
               "xslr VSS lclk eval clamp rsl rslb VDDP VSS sl_driver",
               "xreplica rsl pre_n eval trim0 trim1 trim2 msen VDD VDDP VSS replica_ml",
-              "crslb rslb VSS 14f  $ the unused line of the replica pair, loaded as a column", "", "* WRITE"]
+              "crslb rslb VSS 19f  $ the unused line of the replica pair, loaded as a column", "", "* WRITE"]
     lines += [f"xwd{bit} wdata{bit} wclk wr bl{bit} blb{bit} VDDP VSS write_driver" for bit in range(BITS)]
     lines += ["xdec addr0 addr1 addr2 addr3 wclk wr clamp " + " ".join(names("wl", WORDS)) + " VDDP VSS wl_decoder", "", "* ARRAY"]
     lines += ["xarray VDD VDDP VSS " + " ".join(search_pairs() + bit_pairs() + names("wl", WORDS)) + " pre_n msen clr clamp "
