@@ -29,6 +29,12 @@ layout: build/gds/cam_row.gds
 build/gds/cam_row.gds: layout/cam_row.py layout/match_sa.py layout/draw.py
 	$(PYTHON) layout/cam_row.py $@
 
+# Pictures of the drawn row for the documents: the whole row, and its last two bits with the sense end.
+.PHONY: layout-png
+layout-png: build/gds/cam_row.gds
+	$(PYTHON) scripts/layout_png.py $< doc/cam_row_layout.png 1600 110
+	$(PYTHON) scripts/layout_png.py $< doc/cam_row_sense_end.png 1600 260 63 -0.4 101 5.5
+
 # MAIN JOB
 function: cam-seq layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
@@ -49,12 +55,12 @@ blocks:
 
 # The combined mismatch run at 200 samples, longer than CI allows: about 40 s of CPU and 2.9 GB a sample. Run it alone.
 MISMATCH_CORNERS ?= ss
-mismatch-200:
+mismatch-200: cam-seq layout
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples 200 -j $(JOBS) --out build/mismatch_200
 
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges.
 CROSSINGS := ff_low_supply,ss_high_supply,ss_passives_low,ff_passives_high
-crossings: cam-seq
+crossings: cam-seq layout
 	$(SIGNOFF) sim benches/crossings.toml guard sense margin write_block power_gate_block --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings
 

@@ -47,7 +47,7 @@ cload match 0 10f
 * falls read as a match and as a mismatch. The level moves by alter, so the circuit is read in once. A 5 ps step
 * limit moved the threshold by 0.4 mV from a 2 ps one.
 set lo = 0
-set hi = 0.4
+set hi = 0.6
 set fall_lo = -1
 set fall_hi = -1
 let steps = 0

@@ -40,8 +40,8 @@ def cam_array():
     lines += [f"xword{word} VDD VDDP VSS {pairs} wl{word} pre_n msen clr clamp match{word} cam_row" for word in range(WORDS)]
     lines += ["", "* COLUMN WIRES", "* Estimates of the run to the drivers. Each row's own piece of the column is in the row's extraction."]
     lines += [f"c{name} {name} VSS 2f" for name in search_pairs() + bit_pairs()]
-    lines += ["", "* SENSE ENABLE AND PRECHARGE WIRES", "* Estimates along the sense amplifier column, 16 words of 3.2 um and 60 um of feed.",
-              "cmsen msen VSS 14f", "cpre_n pre_n VSS 14f", "cclr clr VSS 10f", "", ".ends cam_array", ""]
+    lines += ["", "* SENSE ENABLE AND PRECHARGE WIRES", "* Estimates of the 60 um feed. The run along the sense amplifier column is in the rows' extraction.",
+              "cmsen msen VSS 7f", "cpre_n pre_n VSS 7f", "cclr clr VSS 5f", "", ".ends cam_array", ""]
     return "\n".join(lines)
 
 

@@ -83,7 +83,8 @@ make check    # runs the tests and the sign-off of every configuration in signof
 ```
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys, Icarus Verilog, the OpenROAD flow under
-`$FLOW_HOME`, pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/cam16x16.toml`
+`$FLOW_HOME`, pytest and gdstk from PyPI, KLayout's Python module for the layout pictures, and `signoff`, the
+sign-off command of this machine. `signoff run signoff/cam16x16.toml`
 runs every bench at every corner of the locked limits and compares the project with them. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the list of open items,
 signoff/pending, which CI prints.
@@ -93,6 +94,7 @@ signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; cam_row, cam_array and cam16x16 are generated level netlists |
+| layout/ | the gdstk scripts that draw the unit row (bits and row in cam_row.py, the sense end in match_sa.py) |
 | rtl/ | the sequencer cam_seq and its testbenches |
 | benches/ | ngspice decks and the Python command benches (margin, model); block decks under benches/blocks |
 | model/ | the Python model of match margin, droop and sense threshold |
@@ -102,7 +104,8 @@ signoff/pending, which CI prints.
 | tests/ | pytest tests, planted faults (tests/faults) and small inputs (tests/cases) |
 | doc/ | datasheet, design review table and design notes |
 
-Useful targets besides the two above: `make cell-sweep` (pulldown length and compare width), `make blocks` (write
+Useful targets besides the two above: `make layout` (the unit row's GDS, which signoff checks and extracts),
+`make layout-png` (the pictures of it in doc/), `make cell-sweep` (pulldown length and compare width), `make blocks` (write
 and power-gate block decks at five corners), `make energy-split` (the energy bench's search by block),
 `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives),
 `make mismatch-200` (the combined mismatch bench at 200 samples; run it alone, each sample holds 2.9 GB),

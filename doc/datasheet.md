@@ -79,3 +79,15 @@ c42a5fa. No layout has been extracted yet.
 The retention current is the macro's own VDD current. In sleep the clk pin still drives about 17 fF of gates on the
 unpowered VDDP (the input latch clock and the phase gates), which at 100 MHz and 1.98 V costs the clock's driver
 about 3 uA more (a hand deck of the early latch clock's review; not simulated in sign-off).
+
+## Layout
+
+The unit row (16 bits, the match-line precharge and the sense amplifier) is drawn and extracted. It is 100.0 by
+5.1 um, with the search and bit lines on met2 across the row, the word and match lines on met1 along it, and VSS and
+VDD (VDDP over the sense end) on met1 at its edges, so rows stack at 5.1 um with every other row mirrored. The
+sense end's pre_n, msen, clr and clamp run on met2 across the row as well. The pictures are made by
+`make layout-png` from the GDS that `make layout` draws.
+
+![The drawn unit row](cam_row_layout.png)
+
+![Bits 14 and 15 and the sense end](cam_row_sense_end.png)

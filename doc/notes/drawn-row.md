@@ -1,0 +1,68 @@
+# The drawn unit row
+
+cam_row is drawn by layout/cam_row.py, which places 16 copies of one bit cell along the match line and calls layout/match_sa.py for the sense end (the line's precharge and the sense amplifier). Both use the shapes and rule values in layout/draw.py. `make layout` writes build/gds/cam_row.gds, and signoff's drawn checks run on it: DRC in KLayout and Magic, LVS against cells/cam_row.sp, and a capacitance-only extraction. All three pass (`signoff run signoff/cam_row.toml --only drc,lvs,pex` at commit 57b74ef).
+
+## Floorplan
+
+| Item | Value |
+|---|---|
+| Row | 100.0 by 5.1 um, 544 um2 (figure cam_row.area_um2) |
+| Bit pitch | 4.5 um along the match line |
+| Sense end | 26.0 um, 2.0 um past bit 15 |
+| Rails | VSS (met1, bottom edge), VDD over the bits and VDDP over the sense end (met1, top edge) |
+| Columns | bl, blb, sl, slb on met2, across the full row height |
+| Row wires | wl and ml on met1 |
+| Array signals | pre_n, msen, clr, clamp on met2, across the full row height |
+
+Rows stack at 5.1 um with every other row mirrored, so neighbours share a rail and its tap. The taps and their contacts sit far enough from the edges for the mirror image to merge; three rows stacked that way pass DRC (a scratch check, not kept in CI).
+
+The bit cell has its latch inverters (PMOS over NMOS) on the left with the access devices under their outer contacts and one poly word line, and the low-Vt compare pair under the high-Vt match-line pulldown on the right. Bit 0 is at the far end of the line from the sense amplifier.
+
+The sense end has its n devices on the VSS rail and its p devices under the VDDP rail. The input pair is drawn as translated copies, so both inputs carry current the same way, in the order xin_ml (1.47 um), xin_ml (0.42 um), xin_ref (1.47 um), xin_dum (0.42 um) at a 1.3 um gate pitch, with VSS-tied poly dummies at both ends. The latch (xln and xlp, hit and miss) is mirrored about the pair's centre line with dummies at its outer ends. xref_cap and xref_pre sit beside xin_ref, and the ml and ref inputs are wired alike.
+
+## Extracted loads
+
+From the extraction of commit 57b74ef (build/signoff/cam_row/netlists/cam_row.spice):
+
+| Net | Wiring (fF) | Estimate it replaces (fF) |
+|---|---|---|
+| ml | 17.2 | 9 |
+| sl0, per row | 1.06 | 0.38 (16 rows of 3.2 um at 0.12 fF/um, shared out) |
+| ref | 3.2 | none |
+| hit_n, miss_n | 4.8, 5.0 | none |
+| msen, pre_n, in one row | 3.2, 3.7 | along-column part of 14 |
+
+About half of the match line's wiring is fringe to the well and substrate under the met1 line. A met3 line in its place extracted to 17.8 fF, so it was not kept. The replica's own match-line and search-line wiring (crml 17f, crsl 19f) and the array's column and feed estimates were set from these figures.
+
+## What the extraction changed
+
+The figures below come from `signoff sim signoff/cam16x16.toml BENCH` runs with the extracted row in every word, at the corner named. Those for the 0.7 ratio were run on the working tree just before commit 57b74ef (the same drawn row, with the 0.7 amplifier and 14 fF of replica line wiring); the others on commit 57b74ef.
+
+**Sense threshold.** The line is about 10 fF heavier than the schematic line that the threshold was tuned on, so it takes a smaller kick than the reference when msen fires. With the 0.7 width ratio the sense bench, now run on the drawn row, gave 223 mV at tt, 134 at ss, 282 at ff, 179 at fs, and more than 400 at sf. Adding capacitance to the reference only pulled tt down to 165 mV with 20 fF more. The ratio is now 1.47/1.89 = 0.78, which gives 192, 108, 245, 152 and 228 mV, close to the middle of f and d at every corner.
+
+**Margin.** The margin bench gives f - d of 295, 203, 400, 292 and 323 mV at tt, ss, ff, fs and sf, against 407, 277, 546, 398 and 434 on the schematic. The nominal f - T and T - d are at least 100 mV at every corner. The delay and the other rows of the sign-off run are in the README.
+
+**Sense offset.** The threshold's sigma over 30 samples on the drawn row is 21.5 mV at tt, 19.3 at ss, 23.2 at ff and 19.2 at fs, against 14.6 mV at tt on the schematic. The schematic amplifier with a 19 fF line and the 0.78 ratio gave 15.9 mV at tt, and 16.1 mV with xin_ml split into the drawn 1.47 and 0.42 um fingers, so the split is not the cause. The extra sigma comes with the drawn amplifier's own wiring, which is not yet traced device by device. At sf, 5 of 30 samples had thresholds above the 0.4 V bisection range, which is now 0.6 V.
+
+**Combined mismatch at ss.** With the 0.7 ratio, f - T was 64.6 mV and T - d 56.5 mV as mean less three sigma. With the 0.78 ratio they are 39.6 and 65.1 mV, because the threshold's sigma grew. Both rows ask for 75 mV.
+
+**Search energy.** The energy bench gives 9.49 pJ at tt against the 8 pJ row (7.29 pJ on the schematic). Removing the extracted capacitors from a copy of the deck gave 8.54 pJ without the sense end's wiring, 8.71 pJ without the search lines' wiring and 6.78 pJ without any of the row's wiring. So the row's wiring costs 2.7 pJ a search: 0.95 pJ in the sense end, 0.78 pJ on the search lines and about 1 pJ on the match lines and the rest.
+
+## Attempts on the margin at ss
+
+Each was one margin run at ss on the drawn row, against a run of the same tree without the change.
+
+| Change | Base | msen later by (ps) | f larger by (mV) |
+|---|---|---|---|
+| replica line wiring 14 to 19 fF | 0.7 ratio, crml 14f | 36 | 3.6 |
+| 5 replica pulldowns in place of 6 | commit 57b74ef | 56 | 5.8 |
+| detector reference 0.76 um in place of 0.82 | commit 57b74ef | 81 | 8.5 |
+
+The far-end line falls about 0.1 mV/ps at msen at ss, so the 60 mV that the combined-mismatch rows need would cost about 0.6 ns of search delay. None of these was kept.
+
+## Failures met on the way
+
+- **Sense end taller than the row.** The first sense end was 12 um tall and 17 um wide, so the rows could not stack at the bit cell's height. It was redrawn as a strip in the row's 5.1 um.
+- **Poly notch.** The wider PMOS gate of the latch met its gate contact 35 nm below, leaving a notch that failed poly spacing. The PMOS gate now starts at the pad.
+- **Tap strips at the row ends.** The n-well ended flush with the n-tap at both ends of the row. The top cell adds 0.3 um of n-well there.
+- **Inner node names.** The extracted row is flat, so the bits' nodes are xbit3_d and not xbit3.d. signoff maps probe names in plain decks only through the cells that it knows, not through cam_array, so the bench generator and the margin bench's runner write the flat names.
