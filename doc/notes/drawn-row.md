@@ -42,7 +42,7 @@ The figures below come from `signoff sim signoff/cam16x16.toml BENCH` runs with 
 
 **Margin.** The margin bench gives f - d of 295, 203, 400, 292 and 323 mV at tt, ss, ff, fs and sf, against 407, 277, 546, 398 and 434 on the schematic. The nominal f - T and T - d are at least 100 mV at every corner. The delay and the other rows of the sign-off run are in the README.
 
-**Sense offset.** The threshold's sigma over 30 samples on the drawn row is 21.5 mV at tt, 19.3 at ss, 23.2 at ff and 19.2 at fs, against 14.6 mV at tt on the schematic. The schematic amplifier with a 19 fF line and the 0.78 ratio gave 15.9 mV at tt, and 16.1 mV with xin_ml split into the drawn 1.47 and 0.42 um fingers, so the split is not the cause. The extra sigma comes with the drawn amplifier's own wiring, which is not yet traced device by device. At sf, 5 of 30 samples had thresholds above the 0.4 V bisection range, which is now 0.6 V.
+**Sense offset.** The threshold's sigma over 30 samples on the drawn row is 21.5 mV at tt, 19.3 at ss, 23.2 at ff and 19.2 at fs, against 14.6 mV at tt on the schematic. The schematic amplifier with a 19 fF line and the 0.78 ratio gave 15.9 mV at tt, and 16.1 mV with xin_ml split into the drawn 1.47 and 0.42 um fingers, so the split is not the cause. With the sense end's inner wiring capacitors taken out of the extracted row (a copy of commit 3dbf7d8 whose row was given to signoff as an own extraction), the sigma at tt was 19.2 mV. So about two fifths of the extra sigma comes with the drawn amplifier's own wiring, and the rest with the drawn line and devices, which is not yet traced device by device. At sf, 5 of 30 samples had thresholds above the 0.4 V bisection range, which is now 0.6 V.
 
 **Combined mismatch at ss.** With the 0.7 ratio, f - T was 64.6 mV and T - d 56.5 mV as mean less three sigma. With the 0.78 ratio they are 39.6 and 65.1 mV, because the threshold's sigma grew. Both rows ask for 75 mV.
 
