@@ -327,11 +327,12 @@ bench. The draft was dropped in block runs for the same reasons before the readi
 Run time
 --------
 
-Wall time of each whole-macro run in the sign-off run of `make check` on a clean clone of commit c42a5fa (five runs
-at a time on eight cores), from ngspice's rusage: the time in all, the part spent reading the macro in, and the
-accepted time points. The command benches print no rusage, so their times come from the file times of their run
-folders: the margin bench took 565 s for its five corners, the model bench 395 s, the sense bench's 30 samples 307 s
-and the combined mismatch bench's 120 samples about 6,400 s. The flow script took 55 s.
+Wall time of each whole-macro run in the sign-off run of `make check` on a clean clone of commit 112d087 (five runs
+at a time on eight cores, the extracted row in every word), from ngspice's rusage: the time in all, the part spent
+before the transient (reading the macro in), and the accepted time points. The command benches print no rusage, so
+their times come from the file times of their run folders: the margin bench took 963 s for its five corners, the
+model bench 582 s, the sense bench's 30 samples 397 s, the combined mismatch bench's 120 samples about 8,700 s and
+the drawn row's own bench 840 s for its five corners.
 
 .. list-table::
    :header-rows: 1
@@ -343,101 +344,101 @@ and the combined mismatch bench's 120 samples about 6,400 s. The flow script too
      - Accepted time points
    * - function
      - tt
-     - 539
-     - 16
-     - 6,234
+     - 809
+     - 21
+     - 6,082
    * - function
      - ss
-     - 546
-     - 16
-     - 5,740
+     - 784
+     - 20
+     - 5,687
    * - function
      - ff
-     - 531
-     - 15
-     - 6,331
+     - 781
+     - 20
+     - 6,177
    * - function
      - fs
-     - 490
-     - 15
-     - 5,904
+     - 732
+     - 20
+     - 5,736
    * - function
      - sf
-     - 620
-     - 16
-     - 6,384
+     - 931
+     - 21
+     - 6,315
    * - wake, with the sleep entry
      - tt
-     - 331
-     - 15
-     - 4,049
+     - 473
+     - 18
+     - 3,956
    * - wake, with the sleep entry
      - ss
-     - 323
-     - 16
-     - 3,766
+     - 478
+     - 18
+     - 3,747
    * - wake, with the sleep entry
      - ff
-     - 328
-     - 14
-     - 4,125
+     - 471
+     - 15
+     - 4,035
    * - wake, with the sleep entry
      - fs
-     - 284
+     - 422
      - 14
-     - 3,851
+     - 3,754
    * - wake, with the sleep entry
      - sf
-     - 364
-     - 15
-     - 4,193
+     - 554
+     - 14
+     - 4,118
    * - setup and hold
      - tt
-     - 119
-     - 13
-     - 1,281
+     - 160
+     - 14
+     - 1,262
    * - setup and hold
      - ss
-     - 118
-     - 13
-     - 1,215
+     - 172
+     - 15
+     - 1,203
    * - setup and hold
      - ff
-     - 116
-     - 13
-     - 1,299
-   * - setup and hold
-     - fs
-     - 102
-     - 14
-     - 1,217
-   * - setup and hold
-     - sf
-     - 156
-     - 13
-     - 1,374
-   * - delay
-     - tt
      - 167
+     - 15
+     - 1,293
+   * - setup and hold
+     - fs
+     - 151
+     - 16
+     - 1,202
+   * - setup and hold
+     - sf
+     - 235
+     - 16
+     - 1,347
+   * - delay
+     - tt
+     - 230
      - 14
-     - 1,642
+     - 1,606
    * - delay
      - ss
-     - 165
-     - 14
-     - 1,630
+     - 240
+     - 15
+     - 1,591
    * - energy
      - tt
-     - 67
-     - 14
-     - 625
+     - 103
+     - 19
+     - 614
    * - retention, two runs
      - ff
-     - 375
-     - 5 (second run)
-     - 3,534
+     - 563
+     - not separated
+     - 3,529
 
-The whole `.ci/run` took 45.5 minutes on eight cores (218 minutes of user CPU time), against about 110 minutes for
-the first cut's check, which held fewer benches. The combined mismatch bench is now the largest part, at about
-half of the CPU time, and the function deck the longest single run. On two cores the check would take about two
-hours, over the CI limit. The 30-minute aim is not reached.
+The whole `.ci/run` took 67.7 minutes on eight cores (326 minutes of user CPU time), against 45.5 minutes (218) for
+commit c42a5fa with schematic rows. The extracted rows make every whole-macro run slower, and the combined mismatch
+bench is still the largest part. On two cores the check would take close to three hours, over the CI limit. The
+30-minute aim is not reached.

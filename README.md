@@ -33,45 +33,50 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
 
 ## Results
 
-All figures are from schematics with estimated wire loads (no layout is drawn yet), in the run of `make check` on a
-clean clone of commit c42a5fa with an empty HOME (`.ci/run`, five simulations at a time on eight cores, 45.5
-minutes). `signoff run signoff/cam16x16.toml` ended SIGNOFF PASS and `signoff run signoff/cam_row.toml` SIGNOFF OPEN,
-because the unit row is not drawn yet.
+The unit row (16 cells, the match-line precharge and the sense amplifier) is drawn and extracted; every other block
+is still a schematic with estimated wire loads. In every whole-macro run each of the 16 words is the extracted row.
+All figures are from the run of `make check` on a clean clone of commit 112d087 with an empty HOME (`.ci/run`, five
+simulations at a time on eight cores, 67.7 minutes, 326 minutes of CPU). `signoff run signoff/cam16x16.toml` ended SIGNOFF OPEN
+and `signoff run signoff/cam_row.toml` SIGNOFF OPEN: every failing item is on the list of open items.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
+| Drawn row: DRC (KLayout and Magic), LVS, extraction | clean, match | clean, match, 544 um2 | cam_row | met |
 | Search errors, whole macro | 0 | 0 | all five corners | met |
 | Search errors at typical | 0 | 0 | tt | met |
 | Search errors read 3.0 ns after the clk pin (project row) | 0 | 0 | all five corners | met |
-| Match to one-mismatch margin at msen, after trim | at least 150 mV | 276.8 mV | ss (tt 406.9, fs 398.4, sf 433.6, ff 546.3) | met |
-| Margin at the mid code (datasheet figure) | none | 279.8 to 550.8 mV | ss to ff | measured |
+| Match to one-mismatch margin at msen, after trim | at least 150 mV | 203.4 mV | ss (tt 294.3, fs 291.8, sf 323.0, ff 399.6) | met |
+| The same margin on the row's own configuration | at least 150 mV | 203.5 mV | ss (tt 295.1, fs 291.7, sf 323.2, ff 400.8), cam_row | open: its bench uses undrawn periphery |
+| Margin at the mid code (datasheet figure) | none | 206.3 to 401.4 mV | ss to ff | measured |
 | Trim code that the rule picks, held by the decks (project row) | exactly 2 | 2 | all five corners | met |
-| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 14.6 mV | tt | met |
-| f - T and T - d at msen (project rows) | at least 75 mV | 143.5 and 133.2 mV | ss | met |
-| f - T and T - d with every block's mismatch, mean less 3 sigma of 30 samples (project rows) | at least 75 mV | 87.9 and 94.7 mV | ss (tt, ff, fs higher) | met |
-| Search delay, clock edge to a valid vector | at most 3.0 ns | 1.887 ns | ss | met |
-| Search delay, stretch | at most 2.0 ns | 1.194 ns | tt | met (stretch) |
-| Search energy, every word missing in all 16 bits | at most 8 pJ | 7.29 pJ | tt | met |
+| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 21.4 mV | tt | open |
+| f - T and T - d at msen (project rows) | at least 75 mV | 101.0 and 102.4 mV | ss (sf f - T 100.6) | met |
+| f - T with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 39.5 mV | ss (tt 50.9, fs 90.2, ff 100.6) | open |
+| T - d with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 65.2 mV | ss (fs 110.3, tt 147.8, ff 197.3) | open |
+| Search delay, clock edge to a valid vector | at most 3.0 ns | 2.275 ns | ss | met |
+| Search delay, stretch | at most 2.0 ns | 1.401 ns | tt | met (stretch) |
+| Search energy, every word missing in all 16 bits | at most 8 pJ | 9.48 pJ | tt | open |
 | Setup and hold bench errors and msen errors (project rows) | 0 | 0 and 0 | all five corners | met |
-| Setup and hold that the pins had in that bench (project rows) | at most 0.5 and 0.3 ns | 0.496 and 0.283 ns | ss and sf | met |
-| Wake to the first correct vector | at most 30 ns | 21.82 ns | ss (tt 21.04, ff 20.76, fs 21.38, sf 20.86) | met |
+| Setup and hold that the pins had in that bench (project rows) | at most 0.5 and 0.3 ns | 0.495 and 0.286 ns | ss and sf | met |
+| Wake to the first correct vector | at most 30 ns | 22.21 ns | ss (tt 21.25, ff 20.91, fs 21.62, sf 21.04) | met |
 | Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners | met |
-| Retention current, all 256 bits held | at most 5 uA | 0.99 uA | ff (VDDP from 0.9 V; 0.86 uA from 0 V) | met |
+| Retention current, all 256 bits held | at most 5 uA | 0.95 uA | ff (VDDP from 0.9 V) | met |
 | Matched-cell guard (project row) | at least 150 mV | 205.5 mV | fs, 1.98 V, 85 C | met |
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
 | Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |
-| Model margin against the transistors | at most 15% | 6.16% | fs (tt 4.88, ss 3.67, ff 2.01, sf 4.89) | met |
+| Model margin against the transistors | at most 15% | 10.01% | fs (tt 8.32, ss 6.18, ff 7.85, sf 6.21) | met |
 
-The planted faults (standard-Vt compare devices, which the guard bench catches, and ready held low in WAKE, which
-the logic bench catches) were caught in the same run. The open items, which CI prints from signoff/pending, are the
-drawn unit row with its extracted margin and layout fault, the model's own timing and its fault, the 7.0 pJ of
-energy that leaves room for the row's wiring, the trim's small range, a wake current budget at one crossing and the
-30-minute aim for CI.
+The extracted row is what moved the figures from the schematic run of commit c42a5fa (margin 276.8 mV at ss, energy
+7.29 pJ, sense sigma 14.6 mV, delay 1.887 ns). The match line carries 17.2 fF of wiring against the 9 fF estimate,
+each row adds 1.06 fF to every search line, and the sense end's inner nodes carry 27 fF of wiring. The note on the
+drawn row gives the runs behind this, the threshold ratio that was reset for the drawn line (0.7 to 0.78), and the
+attempts on the margin at ss.
 
-Earlier ss figures of the array (the first cut's 2.955 ns delay among them) came from a cell pulldown in kit bins
-that the ss section models wrongly; the note on the pulldown bin at ss gives the details. Each whole-macro run now
-reads the macro in in about 15 s, and the decks that start asleep skip the operating point, so the check takes 218
-minutes of CPU time. On a machine with two cores it would come close to the two-hour CI limit.
+The planted faults (standard-Vt compare devices, caught by the guard bench; ready held low in WAKE, caught by the
+logic bench; the match-line pulldown drawn without its high-Vt marker, caught by LVS) were caught in the same run.
+The open items, which CI prints from signoff/pending, are the energy, the sense sigma and the combined mismatch on
+the drawn row, a row bench that runs on drawn blocks alone, the model's own timing and its fault, the trim's small
+range, a wake current budget at one crossing and the 30-minute aim for CI.
 
 ## Set-up
 
