@@ -9,6 +9,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw import (CUT, DIFF, ENDCAP, HVTP, IMPLANT, LI, LICON, LVTN, MET1, MET2, NSDM, NWELL, POLY, PSDM, WELL,  # noqa: E402
                   box, gate, mcon, pin, rect, strip, tap, via1)
+from match_sa import draw_sense_end  # noqa: E402
 
 BITS = 16
 PITCH = 4.5  # bit pitch along the match line
@@ -156,12 +157,7 @@ def cam_row():
     sense_x = end + 2.0
     rect(top, MET1, end, ML_TRACK[0], sense_x, ML_TRACK[1])
     rect(top, MET1, end, VSS_RAIL[0], sense_x, VSS_RAIL[1])
-    try:
-        from match_sa import draw_sense_end
-    except ImportError:
-        draw_sense_end = None
-    if draw_sense_end:
-        draw_sense_end(top, sense_x)
+    draw_sense_end(top, sense_x)
     return lib
 
 

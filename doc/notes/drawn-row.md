@@ -14,7 +14,7 @@ cam_row is drawn by layout/cam_row.py, which places 16 copies of one bit cell al
 | Row wires | wl and ml on met1 |
 | Array signals | pre_n, msen, clr, clamp on met2, across the full row height |
 
-Rows stack at 5.1 um with every other row mirrored, so neighbours share a rail and its tap. The taps and their contacts sit far enough from the edges for the mirror image to merge; three rows stacked that way pass DRC (a scratch check, not kept in CI).
+Rows stack at 5.1 um with every other row mirrored, so neighbours share a rail and its tap. The taps and their contacts sit far enough from the edges for the mirror image to merge. Three rows of four bits stacked that way, and three sense ends stacked that way, each passed DRC in scratch checks that CI does not keep; the whole row has not been stacked.
 
 The bit cell has its latch inverters (PMOS over NMOS) on the left with the access devices under their outer contacts and one poly word line, and the low-Vt compare pair under the high-Vt match-line pulldown on the right. Bit 0 is at the far end of the line from the sense amplifier.
 

@@ -1,5 +1,7 @@
 # Match sense amplifier threshold
 
+Since the row was drawn, the sense bench runs on the extracted row and the width ratio is 0.78; the note on the drawn row gives those thresholds. What follows is the schematic work on a line of 16 cells and the 9 fF wire estimate, with the 0.7 ratio.
+
 The match sense amplifier is a StrongARM latch whose inputs are the floating match line and a floating reference node, both precharged to VDDP. The line input is 2.1 um wide and the reference input 1.47 um, and that 0.7 ratio sets the threshold. The sense bench finds it by bisection on a line of 16 cells and the 9 fF wire estimate.
 
 The input pair and the reference set the threshold and most of its offset, so they kept their sizes when the rest was cut for energy. The tail is 2.5 um, the resets and the equaliser are at the minimum width, the latch is 1.5 um (NMOS) and 0.75 um (PMOS) at 0.25 um long, and the hold latch devices that hit_n and miss_n drive are 1.2 um on both sides, so the two outputs see the same load.
