@@ -58,6 +58,12 @@ MISMATCH_CORNERS ?= ss
 mismatch-200: cam-seq layout
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples 200 -j $(JOBS) --out build/mismatch_200
 
+# What the periphery hands a row at each corner, for the drawn row's own margin bench: five margin runs of the
+# macro, two at a time (about 7 GB). Rerun when the test of the table's inputs fails.
+.PHONY: row-stimulus
+row-stimulus: cam-seq layout
+	$(PYTHON) scripts/row_stimulus.py
+
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges.
 CROSSINGS := ff_low_supply,ss_high_supply,ss_passives_low,ff_passives_high
 crossings: cam-seq layout

@@ -21,6 +21,11 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 # The other words carry a single mismatch in other bits, so the lines and the sense enable are loaded as in use.
 WORDS = [KEY ^ 1, KEY] + [KEY ^ (1 << bit) for bit in range(2, 16)]
 
+# What the periphery hands a row in the corner run, written for the row bench (scripts/row_stimulus.py): the
+# supply behind the header, the row's controls, and the search lines of a column whose key bit is 0 (column 0) and
+# of one whose key bit is 1 (column 2).
+ROW_STIMULUS = ["vddp", "pre_n", "msen", "clr", "sl0", "slb0", "sl2", "slb2"]
+
 
 def bit(value, index):
     return (value >> index) & 1
@@ -108,6 +113,7 @@ def circuit(code, key=KEY, words=WORDS):
     # Only the nodes read here and by the model bench are kept, which holds a run to a few hundred MB.
     saved = ["v(vdd)", "v(vddp)", "v(pre_n)", "v(msen)", "v(rsl)", "v(match0)", "v(match1)", "v(xarray.xword0.ml)",
              "v(xarray.xword1.ml)", "v(xarray.xword0.xbit0.x)"] + [f"v(xarray.xword1.xbit{index}.x)" for index in range(16)]
+    saved += [f"v({name})" for name in ROW_STIMULUS if f"v({name})" not in saved]
     # The supplies start at their level, so the first time point does not couple a step into every node.
     lines += ["", ".ic v(vdd)={vdd} v(vddp)={vdd} v(vbuf)={vdd}"]
     # At reltol 1e-3 msen at ss came 9 ps after a reltol 1e-5 run, and with a 1 ns step both words read wrong.
@@ -170,7 +176,9 @@ def margin_deck(corner_vdd, corner_temp):
     lines += ['echo "chosen_code = $chosen"', "", "* CORNER", f"option temp={corner_temp}", *supply_alters(corner_vdd)]
     for code in CODES:
         lines += [f"if $chosen eq {code}", *trim_alters(code, corner_vdd), "end"]
-    lines += [STEP, *measures("_corner"), *trim_alters(MID_CODE, corner_vdd), STEP, *measures("_mid"), ".endc"]
+    lines += [STEP, *measures("_corner"), "set wr_singlescale", "set wr_vecnames",
+              "wrdata row_stimulus.txt " + " ".join(f"v({name})" for name in ROW_STIMULUS),
+              *trim_alters(MID_CODE, corner_vdd), STEP, *measures("_mid"), ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -219,6 +227,15 @@ def flat_names(body):
     return re.sub(r"(xword\d+\.xbit\d+)\.(\w+)", r"\1_\2", body)
 
 
+def corner_of(header):
+    """The supply and temperature of a header's corner."""
+    vdd = re.search(r"(?m)^\.param vdd=(\S+)\s*$", header)
+    temp = re.search(r"(?m)^\.temp (\S+)\s*$", header)
+    if not vdd or not temp:
+        raise RuntimeError("the header sets no supply or temperature")
+    return float(vdd[1]), float(temp[1])
+
+
 class Runner:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = Path(folder), Path(header).read_text(), Path(netlist)
@@ -226,12 +243,7 @@ class Runner:
         self.extracted_row = defines(netlist, "cam_row")
 
     def corner(self):
-        """The supply and temperature of the header's corner."""
-        vdd = re.search(r"(?m)^\.param vdd=(\S+)\s*$", self.header)
-        temp = re.search(r"(?m)^\.temp (\S+)\s*$", self.header)
-        if not vdd or not temp:
-            raise RuntimeError("the header sets no supply or temperature")
-        return float(vdd[1]), float(temp[1])
+        return corner_of(self.header)
 
     def deck(self, name, body):
         """Runs a deck body with the corner's header."""

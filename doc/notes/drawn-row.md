@@ -20,6 +20,26 @@ The bit cell has its latch inverters (PMOS over NMOS) on the left with the acces
 
 The sense end has its n devices on the VSS rail and its p devices under the VDDP rail. The input pair is drawn as translated copies, so both inputs carry current the same way, in the order xin_ml (1.47 um), xin_ml (0.42 um), xin_ref (1.47 um), xin_dum (0.42 um) at a 1.3 um gate pitch, with VSS-tied poly dummies at both ends. The latch (xln and xlp, hit and miss) is mirrored about the pair's centre line with dummies at its outer ends. xref_cap and xref_pre sit beside xin_ref, and the ml and ref inputs are wired alike.
 
+## The row's own margin bench
+
+The cam_row configuration holds the margin on the extracted row alone (row row_margin_mv). Its bench (benches/row.py,
+named row) simulates two drawn rows, one whose word misses the key in bit 0 at the far end of the line and one that
+matches, on an ideal VDD. Every other input is a PWL source that replays what the macro's periphery hands a row in
+the margin bench at the same corner after the trim search: VDDP behind the header with its droop, pre_n, msen, clr,
+and the search lines of a column whose key bit is 0 and of one whose key bit is 1. The searches, the time step and
+the measures are those of the margin bench, so msen is timed as the macro's replica times it.
+
+`make row-stimulus` writes the sources into benches/row_stimulus.json. It runs the margin bench of the cam16x16
+configuration at the five corners, reads the waveforms that the bench writes after its corner run, and keeps the
+fewest breakpoints that stay within 2 mV of each trace (0.5 mV on VDDP). The table also holds the digests of the
+netlists, layout scripts and bench behind it, and a test fails when one of them has changed since, so the table
+can't go stale unnoticed.
+
+The periphery itself is still a schematic, so the figure holds the drawn row to the schematic periphery's timing.
+Replayed at tt and ss, the two rows gave a margin of 294.52 and 203.56 mV against 294.31 and 203.41 mV in the
+macro's margin runs that recorded the sources (`signoff sim signoff/cam_row.toml row` on the working tree of commit
+0124d4b with the bench added). A row run takes about 6 s.
+
 ## Extracted loads
 
 From the extraction of commit 57b74ef (build/signoff/cam_row/netlists/cam_row.spice):
