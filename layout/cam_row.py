@@ -16,7 +16,8 @@ PITCH = 4.5  # bit pitch along the match line
 HEIGHT = 5.1
 VSS_RAIL = (0.0, 0.34)
 WL_TRACK = (0.54, 0.72)
-ML_TRACK = (4.3, 4.47)
+ML_TRACK = (3.85, 3.99)
+ML_JOIN = (4.3, 4.47)  # the sense end's ml height, for the last 2 um
 VDD_RAIL = (4.8, 5.1)
 WELL_EDGE = 3.2  # nwell from here up
 
@@ -31,6 +32,11 @@ GAP_D, GAP_DB = 2.61, 3.09  # li cross-couple in the gap between the latch strip
 COMPARE = 3.4  # x of the compare pair's shared node x, and of the pulldown's gate
 N_COMPARE, P_PULLDOWN = 2.2, 3.65
 VSS_STRAP = 4.33  # li from the pulldown's drain down to the substrate tap
+
+# Columns
+COLUMN = 0.14  # met2 width of bl, blb, sl and slb
+BLB_LINE = 1.25  # blb steps left from its contact, to keep its line away from sl
+SLB_LINE = 4.09
 
 
 def cam_cell(lib):
@@ -76,17 +82,20 @@ def cam_cell(lib):
     mcon(cell, word_x, sum(WL_TRACK) / 2)
     for column in (d_col, db_col):
         mcon(cell, column, ACCESS + 0.145, along="y")
-        via1(cell, column, ACCESS + 0.145)
-    bl_x, blb_x = d_col, db_col
+    via1(cell, d_col, ACCESS + 0.145)
+    via1(cell, BLB_LINE, ACCESS + 0.145)
+    rect(cell, MET1, BLB_LINE, ACCESS + 0.03, db_col, ACCESS + 0.26)
+    bl_x, blb_x = d_col, BLB_LINE
 
     # COMPARE
     # The middle contact is wide, so the node x can rise to the pulldown's gate between the two gate contacts.
     c_cols, c_gates = strip(cell, COMPARE - 0.715, N_COMPARE, 0.6, [0.15, 0.15], gaps=[None, 0.55, None])  # xcp_d, xcp_db
-    sl_x, x_col, slb_x = c_cols
+    sl_x, x_col, slb_contact = c_cols
+    slb_x = SLB_LINE
     for span, track in zip(c_gates, (D_TRACK, DB_TRACK)):
         centre = gate(cell, span, track, N_COMPARE + 0.6 + ENDCAP, pad_y=track)
         mcon(cell, centre[0], track)
-    for x in (sl_x, slb_x):
+    for x in (sl_x, slb_contact):
         mcon(cell, x, N_COMPARE + 0.3)
         via1(cell, x, N_COMPARE + 0.3)
 
@@ -129,7 +138,7 @@ def cam_cell(lib):
         mcon(cell, x, 0.2, along="y")
         mcon(cell, x, HEIGHT - 0.2, along="y")
     for x in (bl_x, blb_x, sl_x, slb_x):
-        rect(cell, MET2, x - 0.1, 0, x + 0.1, HEIGHT)
+        rect(cell, MET2, x - COLUMN / 2, 0, x + COLUMN / 2, HEIGHT)
     return cell, (bl_x, blb_x, sl_x, slb_x)
 
 
@@ -144,7 +153,7 @@ def cam_row():
         x = index * PITCH
         top.add(gdstk.Reference(bit, (x, 0)))
         for name, column in zip(("bl", "blb", "sl", "slb"), columns):
-            pin(top, MET2, x + column - 0.1, HEIGHT - 0.4, x + column + 0.1, HEIGHT, f"{name}{index}")
+            pin(top, MET2, x + column - COLUMN / 2, HEIGHT - 0.4, x + column + COLUMN / 2, HEIGHT, f"{name}{index}")
 
     end = BITS * PITCH
     for x in (-0.3, end - 0.3):
@@ -155,7 +164,8 @@ def cam_row():
 
     # SENSE END
     sense_x = end + 2.0
-    rect(top, MET1, end, ML_TRACK[0], sense_x, ML_TRACK[1])
+    rect(top, MET1, end - 0.5, ML_TRACK[0], end, ML_JOIN[1])
+    rect(top, MET1, end - 0.5, ML_JOIN[0], sense_x, ML_JOIN[1])
     rect(top, MET1, end, VSS_RAIL[0], sense_x, VSS_RAIL[1])
     draw_sense_end(top, sense_x)
     return lib
