@@ -92,7 +92,7 @@ def circuit(code, key=KEY, words=WORDS):
         lines.append(source_line(f"vkey{index}", key))
         lines.append(f"xbuf_key{index} key{index}_src 0 0 vbuf vbuf key{index} sky130_fd_sc_hd__buf_2")
         lines.append(f"xsl{index} key{index} lclk eval 0 sl{index} slb{index} vddp 0 sl_driver")
-    lines += ["", "* REPLICA", "xslr 0 lclk eval 0 rsl rslb vddp 0 sl_driver", "crslb rslb 0 15.6f  $ unused line, loaded as a column",
+    lines += ["", "* REPLICA", "xslr 0 lclk eval 0 rsl rslb vddp 0 sl_driver", "crslb rslb 0 15.4f  $ unused line, loaded as a column",
               "xreplica rsl pre_n eval trim0 trim1 trim2 msen vdd vddp 0 replica_ml"]
     lines += [f"vtrim{index} trim{index} 0 {{vdd*{bit(code, index)}}}" for index in range(3)]
     pairs = " ".join(f"sl{index} slb{index}" for index in range(16))

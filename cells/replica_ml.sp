@@ -23,7 +23,7 @@ xr13 rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xr14 rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xr15 rml VDD VDD VSS VDDP VDDP VDD VSS cam_cell
 xpre rml pre_n VDDP ml_precharge
-crml rml VSS 14.6f  $ a drawn row's match-line wiring, 14.6 fF extracted
+crml rml VSS 14.2f  $ a drawn row's match-line wiring, 14.2 fF extracted
 
 * REPLICA SEARCH LINE LOAD
 * The other 10 cells of a column, with their match lines at ground so they only load the line.
@@ -37,7 +37,7 @@ xl7  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl8  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl9  VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
 xl10 VSS VDD VDD VSS rsl VDDP VDD VSS cam_cell
-crsl rsl VSS 15.6f  $ a column's search-line wiring: 16 drawn rows of 0.85 fF extracted and 2 fF to the driver
+crsl rsl VSS 15.4f  $ a column's search-line wiring: 16 drawn rows of 0.84 fF extracted and 2 fF to the driver
 
 * TRIM LOAD
 * Binary-weighted MOS capacitors of 1, 2 and 4 units (about 2 fF each) switched onto the replica line by PMOS,

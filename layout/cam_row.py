@@ -40,7 +40,7 @@ SLB_LINE = 4.09
 
 
 def cam_cell(lib):
-    """One bit. Returns the cell and the x of its bl, blb, sl and slb columns."""
+    """One bit. Returns the cell, the x of its bl, blb, sl and slb columns and the x of its match-line contact."""
     cell = lib.new_cell("cam_cell")
 
     # LATCH
@@ -102,8 +102,8 @@ def cam_cell(lib):
     # latch nodes to the compare gates
     mcon(cell, d_col, D_TRACK)
     mcon(cell, db_col, DB_TRACK)
-    rect(cell, MET1, d_col, D_TRACK - 0.115, c_gates[0][0] + 0.075, D_TRACK + 0.115)
-    rect(cell, MET1, db_col, DB_TRACK - 0.115, c_gates[1][0] + 0.075, DB_TRACK + 0.115)
+    rect(cell, MET1, d_col, D_TRACK - 0.07, c_gates[0][0] + 0.075, D_TRACK + 0.07)
+    rect(cell, MET1, db_col, DB_TRACK - 0.07, c_gates[1][0] + 0.075, DB_TRACK + 0.07)
 
     # PULLDOWN
     # High-Vt PMOS from the match line to VSS, gated by x.
@@ -133,19 +133,18 @@ def cam_cell(lib):
     rect(cell, MET1, 0, VSS_RAIL[0], PITCH, VSS_RAIL[1])
     rect(cell, MET1, 0, VDD_RAIL[0], PITCH, VDD_RAIL[1])
     rect(cell, MET1, 0, WL_TRACK[0], PITCH, WL_TRACK[1])
-    rect(cell, MET1, 0, ML_TRACK[0], PITCH, ML_TRACK[1])
     for x in (0.3, 1.95, 2.6, 4.2):
         mcon(cell, x, 0.2, along="y")
         mcon(cell, x, HEIGHT - 0.2, along="y")
     for x in (bl_x, blb_x, sl_x, slb_x):
         rect(cell, MET2, x - COLUMN / 2, 0, x + COLUMN / 2, HEIGHT)
-    return cell, (bl_x, blb_x, sl_x, slb_x)
+    return cell, (bl_x, blb_x, sl_x, slb_x), ml_col
 
 
 def cam_row():
     lib = gdstk.Library("cam_row", unit=1e-6, precision=5e-9)
     top = lib.new_cell("cam_row")
-    bit, columns = cam_cell(lib)
+    bit, columns, ml_contact = cam_cell(lib)
 
     # BITS
     # Bit 0 is the far end of the match line from the sense amplifier.
@@ -162,10 +161,14 @@ def cam_row():
     pin(top, MET1, 0, VSS_RAIL[0], 0.5, VSS_RAIL[1], "VSS")
     pin(top, MET1, 0, VDD_RAIL[0], 0.5, VDD_RAIL[1], "VDD")
 
-    # SENSE END
+    # MATCH LINE
+    # The line starts at bit 0's contact, and steps up to the sense end's height over the last 2.5 um.
     sense_x = end + 2.0
+    rect(top, MET1, ml_contact - 0.145, ML_TRACK[0], end, ML_TRACK[1])
     rect(top, MET1, end - 0.5, ML_TRACK[0], end, ML_JOIN[1])
     rect(top, MET1, end - 0.5, ML_JOIN[0], sense_x, ML_JOIN[1])
+
+    # SENSE END
     rect(top, MET1, end, VSS_RAIL[0], sense_x, VSS_RAIL[1])
     draw_sense_end(top, sense_x)
     return lib

@@ -56,7 +56,7 @@ def cam16x16():
     lines += ["", "* REPLICA", "* The 17th driver has its key tied low, so its line falls on every search.",
               "xslr VSS lclk eval clamp rsl rslb VDDP VSS sl_driver",
               "xreplica rsl pre_n eval trim0 trim1 trim2 msen VDD VDDP VSS replica_ml",
-              "crslb rslb VSS 15.6f  $ the unused line of the replica pair, loaded as a column", "", "* WRITE"]
+              "crslb rslb VSS 15.4f  $ the unused line of the replica pair, loaded as a column", "", "* WRITE"]
     lines += [f"xwd{bit} wdata{bit} wclk wr bl{bit} blb{bit} VDDP VSS write_driver" for bit in range(BITS)]
     lines += ["xdec addr0 addr1 addr2 addr3 wclk wr clamp " + " ".join(names("wl", WORDS)) + " VDDP VSS wl_decoder", "", "* ARRAY"]
     lines += ["xarray VDD VDDP VSS " + " ".join(search_pairs() + bit_pairs() + names("wl", WORDS)) + " pre_n msen clr clamp "
