@@ -10,8 +10,9 @@ cam_row is drawn by layout/cam_row.py, which places 16 copies of one bit cell al
 | Bit pitch | 4.5 um along the match line |
 | Sense end | 26.0 um, 2.0 um past bit 15 |
 | Rails | VSS (met1, bottom edge), VDD over the bits and VDDP over the sense end (met1, top edge) |
-| Columns | bl, blb, sl, slb on met2, across the full row height |
-| Row wires | wl and ml on met1 |
+| Columns | bl, blb, sl, slb on 0.14 um met2, across the full row height |
+| Row wires | wl and ml on met1, ml 0.14 um wide at 3.85 to 3.99 um |
+| Sense end's ml input | met1 at 4.3 to 4.47 um, over the last 2 um before x = 74 um |
 | Array signals | pre_n, msen, clr, clamp on met2, across the full row height |
 
 Rows stack at 5.1 um with every other row mirrored, so neighbours share a rail and its tap. The taps and their contacts sit far enough from the edges for the mirror image to merge. Three rows of four bits stacked that way, and three sense ends stacked that way, each passed DRC in scratch checks that CI does not keep; the whole row has not been stacked.
@@ -33,6 +34,29 @@ From the extraction of commit 57b74ef (build/signoff/cam_row/netlists/cam_row.sp
 | msen, pre_n, in one row | 3.2, 3.7 | along-column part of 14 |
 
 About half of the match line's wiring is fringe to the well and substrate under the met1 line. A met3 line in its place extracted to 17.8 fF, so it was not kept. The replica's own match-line and search-line wiring (crml 17f, crsl 19f) and the array's column and feed estimates were set from these figures.
+
+## Wiring cut in the bit cell
+
+The extraction of commit 57b74ef put the row's wiring at 2.7 pJ of the search energy, so the bit cell's wires were moved to cut what a search switches: every search line that falls, and every match line. Magic's sky130 rules give each met1 or met2 edge about 40 aF/um of fringe to the well or substrate whatever its metal, and a met2 sidewall coupling of 50 aF/um divided by the spacing plus 0.3 um. Length and spacing therefore count, and a higher metal hardly helps (as the met3 match line showed).
+
+- bl, blb, sl and slb are 0.14 um wide. blb leaves its access contact on a met1 jog and runs at x = 1.25 um, and slb runs at 4.09 um, so sl has about 1.1 um to either neighbour where it had 0.39 um to blb.
+- The match line is a 0.14 um met1 track at 3.85 to 3.99 um, 0.81 um below the VDD rail where it was 0.33 um. It starts at bit 0's contact and steps up to the sense end's height 2.5 um before it.
+- The d and db tracks from the latch to the compare gates, which sl crosses, are 0.14 um wide.
+
+| Net, per row | 57b74ef (fF) | Now (fF) |
+|---|---|---|
+| ml | 17.27 | 14.18 |
+| sl5, slb5 | 1.05, 0.88 | 0.84, 0.84 |
+| bl5, blb5 | 0.89, 1.05 | 1.05, 1.24 |
+| compare node x of bit 5 | 0.41 | 0.41 |
+| wl | 22.4 | 22.9 |
+| pre_n, msen | 3.74, 3.20 | 3.74, 3.20 |
+
+bl and blb now couple 0.43 fF to each other, which costs only writes. The replica's wiring follows the new figures (crml 14.2f, crsl 15.4f and the unused replica line 15.4f).
+
+Before the line was trimmed at bit 0, track heights from 3.40 to 4.05 um extracted between 15.0 and 16.0 fF: lower tracks lose coupling to the rail and gain it to the latch nodes. Moving slb's line between 3.97 and 4.2 um changed sl and slb by 0.02 fF at most. What is left on the match line is about 7 fF of fringe, area and rail coupling along 74 um, 2.2 fF where the 64 columns cross it, 2.4 fF to the latch and compare nodes and 2.3 fF in the sense end. Of each search line's 0.84 fF, 0.36 to 0.39 fF is coupling to its two neighbours, and the rest is split between the rails, the well and substrate, and the wires it crosses. Further cuts in the bit cell would need a shorter bit pitch or row height.
+
+The energy bench gave 9.311 pJ at tt on this drawing, against 9.476 pJ for commit 0124d4b run on the same machine (`signoff sim signoff/cam16x16.toml energy --corner tt`), so the cut saves 0.165 pJ and the row of 8 pJ is still missed.
 
 ## What the extraction changed
 
