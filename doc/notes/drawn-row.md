@@ -58,6 +58,8 @@ Before the line was trimmed at bit 0, track heights from 3.40 to 4.05 um extract
 
 The energy bench gave 9.311 pJ at tt on this drawing, against 9.476 pJ for commit 0124d4b run on the same machine (`signoff sim signoff/cam16x16.toml energy --corner tt`), so the cut saves 0.165 pJ and the row of 8 pJ is still missed.
 
+The margin bench at ss (`signoff sim signoff/cam16x16.toml margin --corner ss`) gave f - d of 217.1 mV on this drawing, against 203 mV on commit 57b74ef, with msen at 1.698 ns, f - T of 122.8 mV and T - d of 94.3 mV at trim code 2.
+
 ## What the extraction changed
 
 The figures below come from `signoff sim signoff/cam16x16.toml BENCH` runs with the extracted row in every word, at the corner named. Those for the 0.7 ratio were run on the working tree just before commit 57b74ef (the same drawn row, with the 0.7 amplifier and 14 fF of replica line wiring); the others on commit 57b74ef.
