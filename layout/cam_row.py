@@ -33,7 +33,7 @@ COMPARE = 3.4  # x of the compare pair's shared node x, and of the pulldown's ga
 N_COMPARE, P_PULLDOWN = 2.2, 3.65
 VSS_STRAP = 4.33  # li from the pulldown's drain down to the substrate tap
 
-# Columns
+# COLUMNS
 COLUMN = 0.14  # met2 width of bl, blb, sl and slb
 BLB_LINE = 1.25  # blb steps left from its contact, to keep its line away from sl
 SLB_LINE = 4.09
