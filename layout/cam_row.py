@@ -16,7 +16,8 @@ PITCH = 4.5  # bit pitch along the match line
 HEIGHT = 5.1
 VSS_RAIL = (0.0, 0.34)
 WL_TRACK = (0.54, 0.72)
-ML_TRACK = (4.3, 4.47)
+ML_TRACK = (3.85, 3.99)
+ML_JOIN = (4.3, 4.47)  # the sense end's ml height, for the last 2 um
 VDD_RAIL = (4.8, 5.1)
 WELL_EDGE = 3.2  # nwell from here up
 
@@ -32,9 +33,14 @@ COMPARE = 3.4  # x of the compare pair's shared node x, and of the pulldown's ga
 N_COMPARE, P_PULLDOWN = 2.2, 3.65
 VSS_STRAP = 4.33  # li from the pulldown's drain down to the substrate tap
 
+# COLUMNS
+COLUMN = 0.14  # met2 width of bl, blb, sl and slb
+BLB_LINE = 1.25  # blb steps left from its contact, to keep its line away from sl
+SLB_LINE = 4.09
+
 
 def cam_cell(lib):
-    """One bit. Returns the cell and the x of its bl, blb, sl and slb columns."""
+    """One bit. Returns the cell, the x of its bl, blb, sl and slb columns and the x of its match-line contact."""
     cell = lib.new_cell("cam_cell")
 
     # LATCH
@@ -76,25 +82,28 @@ def cam_cell(lib):
     mcon(cell, word_x, sum(WL_TRACK) / 2)
     for column in (d_col, db_col):
         mcon(cell, column, ACCESS + 0.145, along="y")
-        via1(cell, column, ACCESS + 0.145)
-    bl_x, blb_x = d_col, db_col
+    via1(cell, d_col, ACCESS + 0.145)
+    via1(cell, BLB_LINE, ACCESS + 0.145)
+    rect(cell, MET1, BLB_LINE, ACCESS + 0.03, db_col, ACCESS + 0.26)
+    bl_x, blb_x = d_col, BLB_LINE
 
     # COMPARE
     # The middle contact is wide, so the node x can rise to the pulldown's gate between the two gate contacts.
     c_cols, c_gates = strip(cell, COMPARE - 0.715, N_COMPARE, 0.6, [0.15, 0.15], gaps=[None, 0.55, None])  # xcp_d, xcp_db
-    sl_x, x_col, slb_x = c_cols
+    sl_x, x_col, slb_contact = c_cols
+    slb_x = SLB_LINE
     for span, track in zip(c_gates, (D_TRACK, DB_TRACK)):
         centre = gate(cell, span, track, N_COMPARE + 0.6 + ENDCAP, pad_y=track)
         mcon(cell, centre[0], track)
-    for x in (sl_x, slb_x):
+    for x in (sl_x, slb_contact):
         mcon(cell, x, N_COMPARE + 0.3)
         via1(cell, x, N_COMPARE + 0.3)
 
     # latch nodes to the compare gates
     mcon(cell, d_col, D_TRACK)
     mcon(cell, db_col, DB_TRACK)
-    rect(cell, MET1, d_col, D_TRACK - 0.115, c_gates[0][0] + 0.075, D_TRACK + 0.115)
-    rect(cell, MET1, db_col, DB_TRACK - 0.115, c_gates[1][0] + 0.075, DB_TRACK + 0.115)
+    rect(cell, MET1, d_col, D_TRACK - 0.07, c_gates[0][0] + 0.075, D_TRACK + 0.07)
+    rect(cell, MET1, db_col, DB_TRACK - 0.07, c_gates[1][0] + 0.075, DB_TRACK + 0.07)
 
     # PULLDOWN
     # High-Vt PMOS from the match line to VSS, gated by x.
@@ -124,19 +133,18 @@ def cam_cell(lib):
     rect(cell, MET1, 0, VSS_RAIL[0], PITCH, VSS_RAIL[1])
     rect(cell, MET1, 0, VDD_RAIL[0], PITCH, VDD_RAIL[1])
     rect(cell, MET1, 0, WL_TRACK[0], PITCH, WL_TRACK[1])
-    rect(cell, MET1, 0, ML_TRACK[0], PITCH, ML_TRACK[1])
     for x in (0.3, 1.95, 2.6, 4.2):
         mcon(cell, x, 0.2, along="y")
         mcon(cell, x, HEIGHT - 0.2, along="y")
     for x in (bl_x, blb_x, sl_x, slb_x):
-        rect(cell, MET2, x - 0.1, 0, x + 0.1, HEIGHT)
-    return cell, (bl_x, blb_x, sl_x, slb_x)
+        rect(cell, MET2, x - COLUMN / 2, 0, x + COLUMN / 2, HEIGHT)
+    return cell, (bl_x, blb_x, sl_x, slb_x), ml_col
 
 
 def cam_row():
     lib = gdstk.Library("cam_row", unit=1e-6, precision=5e-9)
     top = lib.new_cell("cam_row")
-    bit, columns = cam_cell(lib)
+    bit, columns, ml_contact = cam_cell(lib)
 
     # BITS
     # Bit 0 is the far end of the match line from the sense amplifier.
@@ -144,7 +152,7 @@ def cam_row():
         x = index * PITCH
         top.add(gdstk.Reference(bit, (x, 0)))
         for name, column in zip(("bl", "blb", "sl", "slb"), columns):
-            pin(top, MET2, x + column - 0.1, HEIGHT - 0.4, x + column + 0.1, HEIGHT, f"{name}{index}")
+            pin(top, MET2, x + column - COLUMN / 2, HEIGHT - 0.4, x + column + COLUMN / 2, HEIGHT, f"{name}{index}")
 
     end = BITS * PITCH
     for x in (-0.3, end - 0.3):
@@ -153,9 +161,14 @@ def cam_row():
     pin(top, MET1, 0, VSS_RAIL[0], 0.5, VSS_RAIL[1], "VSS")
     pin(top, MET1, 0, VDD_RAIL[0], 0.5, VDD_RAIL[1], "VDD")
 
-    # SENSE END
+    # MATCH LINE
+    # The line starts at bit 0's contact, and steps up to the sense end's height over the last 2.5 um.
     sense_x = end + 2.0
-    rect(top, MET1, end, ML_TRACK[0], sense_x, ML_TRACK[1])
+    rect(top, MET1, ml_contact - 0.145, ML_TRACK[0], end, ML_TRACK[1])
+    rect(top, MET1, end - 0.5, ML_TRACK[0], end, ML_JOIN[1])
+    rect(top, MET1, end - 0.5, ML_JOIN[0], sense_x, ML_JOIN[1])
+
+    # SENSE END
     rect(top, MET1, end, VSS_RAIL[0], sense_x, VSS_RAIL[1])
     draw_sense_end(top, sense_x)
     return lib
