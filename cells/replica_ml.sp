@@ -97,10 +97,19 @@ xh_p2 hold_n det_en VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xh_n1 hold_n msen_q h_a  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
 xh_n2 h_a    det_en VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
 
+* SENSE ENABLE DELAY
+* Two slow inverters hold msen back about 0.47 ns at ss (0.3 ns at tt and 0.22 ns at ff), where the far-end line
+* still falls 0.1 mV/ps. That is f - d for the combined mismatch rows at ss, with the sense threshold raised to
+* share it. The detector, the latch and its hold stay on msen_q.
+xw1_n w1 msen_q VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width, long for delay
+xw1_p w1 msen_q VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw2_n w2 w1     VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw2_p w2 w1     VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * SENSE ENABLE DRIVER
 * msen feeds 16 sense amplifier tails along the array edge, about 150 fF with its wire.
-xm3_n m3 msen_q VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xm3_p m3 msen_q VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xm3_n m3 w2 VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xm3_p m3 w2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 xm4_n msen m3 VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.9 as=1.2 pd=7.8 ps=10.4  $ fanout 4 into 150 fF
 xm4_p msen m3 VDDP VDDP sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.8 as=2.4 pd=13.8 ps=18.4
 

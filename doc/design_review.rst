@@ -324,6 +324,50 @@ bench. The draft was dropped in block runs for the same reasons before the readi
        belongs with the model's work on trim (R22).
      - margin bench (trim_code_of_decks)
 
+Sense enable delay
+------------------
+
+On the drawn row the combined-mismatch rows failed at ss, and the far-end line still falls about 0.1 mV/ps when
+msen fires there. Two slow inverters between the replica's sense-enable latch and the msen driver were proposed to
+hold msen back, and were read before they were built by a reviewer who had the specification, the plan, the change
+and its reason. The reviewer ran the project's benches on the change (after the bit cell's wiring cut) and on the
+commit before it, and a scratch deck of the chain into 16 sense amplifiers that the project does not keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - With the delay alone, T - d at ss over 30 mismatch samples was 55.1 mV as mean less three sigma (one sample
+       69.4 mV) against 75 mV, while f - T was 111.0 mV. The delay buys only f - T.
+     - serious
+     - The threshold was raised with the delay (the sense amplifier's width ratio), so that both rows share the
+       166 mV that the two sides hold together at ss.
+     - mismatch bench at tt, ss, ff and fs
+   * - M2
+     - The later msen lets the matched line droop further: d at ss rose from 1.45 to 3.52 mV and T - d fell by
+       2 mV, and at tt d rose from -0.11 to 2.39 mV.
+     - minor
+     - Covered by the same re-centring. d stayed between 1.5 and 4.4 mV at every corner, 85 C included.
+     - margin bench (d_mv) at every corner
+   * - M3
+     - The chain adds 0.29 to 0.31 ns at tt, not the 0.2 ns that its comment gave (0.47 to 0.49 ns at ss, 0.22 ns at
+       ff). It does not track the match line: at ff it is 1.3 times the far-end line's 250 mV fall, at ss 0.42.
+     - minor
+     - Comment corrected. Every corner keeps its margin, ff the largest T - d (223 mV).
+     - margin bench at every corner
+
+The reviewer found no fault in the search delay at ss (2.740 ns with 260 ps to spare), the function bench at ss
+(0 errors, also read 3.0 ns after the clock), the margin at the crossings ff at 1.62 V and 85 C and ss at 1.98 V and
+-40 C, the msen edge (278 ps against 274 ps at ss), the time left to decide before evaluate ends (match valid at
+2.74 ns of 5 ns), and the chain's own mismatch (22.6 ps sigma at ss, about 2 mV on f against f's 10.7 mV). Not run
+in the reading: mismatch at tt, ff and fs, delay at the crossings, and the function bench at the other corners.
+
 Run time
 --------
 
