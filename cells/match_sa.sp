@@ -7,17 +7,18 @@ xref_pre ref pre_n VDDP ml_precharge
 xref_cap VSS ref VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 fF
 
 * INPUT PAIR AND TAIL
-* The 0.78 width ratio sets the threshold. It was 0.7 against the schematic line, but the drawn line's wiring
-* takes a smaller kick, and 0.7 put the threshold at 223 mV at tt on the drawn row. The dummy gives dref the
-* drain load of dml, so the ratio is not cancelled by the larger device's own junction.
+* The 0.75 width ratio sets the threshold. It was 0.7 against the schematic line, but the drawn line's wiring
+* takes a smaller kick, and 0.7 put the threshold at 223 mV at tt on the drawn row. With the shield between
+* hit_n and miss_n and the longer latch NMOS, 0.78 put it about 20 mV below the middle of f and d. The dummy
+* gives dref the drain load of dml, so the ratio is not cancelled by the larger device's own junction.
 xtail   tail msen VSS  VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ the decision of a 4 um tail with 0.6 of its msen load
 xin_ml  dml  ml   tail VSS sky130_fd_pr__nfet_01v8 w=1.89 l=0.45 ad=0.548 as=0.284 pd=4.36 ps=2.19  $ area for offset, kick about 0.3 V
-xin_ref dref ref  tail VSS sky130_fd_pr__nfet_01v8 w=1.47 l=0.45 ad=0.426 as=0.221 pd=3.52 ps=1.77  $ 0.78 of the line input
-xin_dum dref VSS  tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.063 pd=1.42 ps=0.72  $ makes up the width difference, always off
+xin_ref dref ref  tail VSS sky130_fd_pr__nfet_01v8 w=1.42 l=0.45 ad=0.412 as=0.213 pd=3.42 ps=1.72  $ 0.75 of the line input
+xin_dum dref VSS  tail VSS sky130_fd_pr__nfet_01v8 w=0.47 l=0.45 ad=0.136 as=0.071 pd=1.52 ps=0.77  $ makes up the width difference, always off
 
 * LATCH
-xln_hit  hit_n  miss_n dml  VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ long for offset
-xln_miss miss_n hit_n  dref VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xln_hit  hit_n  miss_n dml  VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ its Vt mismatch is nearly all of the threshold's sigma
+xln_miss miss_n hit_n  dref VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlp_hit  hit_n  miss_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.217 as=0.217 pd=2.08 ps=2.08  $ restores the losing side
 xlp_miss miss_n hit_n  VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.217 as=0.217 pd=2.08 ps=2.08
 

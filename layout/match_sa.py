@@ -11,9 +11,11 @@ N_Y, P_TOP = 0.96, 4.47  # bottom of the n strips, top of the p strips
 PAD_Y, LOW_PAD_Y = 2.73, 0.68  # gate contacts between the bands, and under the n strips for gates on VSS
 WELL_Y = 2.9
 TRACK = 0.23
-# met1 track heights. Nets that never overlap in x share one.
+# met1 track heights. Nets that never overlap in x share one. msen, q and a VDDP shield run between hit_n and
+# miss_n, because a bridge between the two latch outputs adds to the threshold's sigma. Side by side over the
+# 12 um to the hold latch they were coupled by 2.0 fF, now by 0.5 fF.
 TRACKS = {"tail": 1.1, "match": 1.1, "dml": 1.49, "dref": 1.49, "pre_n": 2.27,
-          "hit_n": 3.12, "keep": 3.12, "miss_n": 3.51, "msen": 3.90, "q": 3.90, "qb": 4.29, "ml": 4.405, "ref": 4.405}
+          "hit_n": 3.12, "keep": 3.12, "msen": 3.51, "q": 3.51, "miss_n": 3.90, "qb": 4.29, "ml": 4.405, "ref": 4.405}
 
 
 def li(cell, x, y0, y1):
@@ -142,9 +144,12 @@ def draw_sense_end(cell, x0):
         gate_x = centre + side * 4.185
         left = centre - 4.6 if side < 0 else centre + 3.615
         gaps = [0.29, 0.445] if side < 0 else [0.445, 0.29]
-        n_strip(cell, left, 1.5, [0.25], gaps=gaps)  # xln_hit, xln_miss
+        # The n gate is 0.1 longer than the p gate, on its inner side, so the outer column and the dummy stay put.
+        n_gaps = [0.29, 0.345] if side < 0 else [0.345, 0.29]
+        n_strip(cell, left, 1.5, [0.35], gaps=n_gaps)  # xln_hit, xln_miss
         p_strip(cell, left, 0.75, [0.25], gaps=gaps)  # xlp_hit, xlp_miss
         pad(cell, (gate_x - 0.125, gate_x + 0.125), P_TOP + 0.13, y=PAD_Y + 0.07)  # clear of the outer column
+        rect(cell, POLY, gate_x + side * 0.125, N_Y - 0.13, gate_x - side * 0.225, PAD_Y + 0.07)
         tie_low(cell, sorted((centre + side * 4.7, centre + side * 4.95)), P_TOP + 0.13)  # dummy
         tie_low(cell, sorted((centre + side * 3.025, centre + side * 3.475)), N_Y + 1.47 + 0.13)  # pair dummy
         li(cell, inner, N_Y, P_TOP)
@@ -158,9 +163,9 @@ def draw_sense_end(cell, x0):
     # INPUT PAIR
     # Translated copies, so both inputs carry current the same way: tail on the left of every island, the
     # drain on the right. xin_ml is a 1.47 um finger and a 0.42 um one; the ref side repeats them two pitches
-    # on as xin_ref and xin_dum.
+    # on as xin_ref (1.42 um) and xin_dum (0.47 um).
     gates = []
-    for index, width in enumerate((1.47, 0.42, 1.47, 0.42)):  # xin_ml, xin_ml, xin_ref, xin_dum
+    for index, width in enumerate((1.47, 0.42, 1.42, 0.47)):  # xin_ml, xin_ml, xin_ref, xin_dum
         g = centre + (index - 1.5) * 1.3
         columns, spans = n_strip(cell, g - 0.515, width, [0.45])
         if index == 3:
@@ -237,6 +242,10 @@ def draw_sense_end(cell, x0):
         drop(cell, x, PAD_Y, TRACKS[net])
     track(cell, TRACKS["hit_n"], centre - 3.76, hold[1])
     track(cell, TRACKS["miss_n"], centre - 4.185, hold[2])
+
+    # VDDP shield between hit_n and miss_n, from the end of msen to the start of q
+    track(cell, TRACKS["msen"], left + 0.125, qb - 0.825)
+    mcon(cell, centre + 4.455, TRACKS["msen"])
 
     # CLEAR AND CLAMP
     c0 = at(21.3)

@@ -18,7 +18,7 @@ Rows stack at 5.1 um with every other row mirrored, so neighbours share a rail a
 
 The bit cell has its latch inverters (PMOS over NMOS) on the left with the access devices under their outer contacts and one poly word line, and the low-Vt compare pair under the high-Vt match-line pulldown on the right. Bit 0 is at the far end of the line from the sense amplifier.
 
-The sense end has its n devices on the VSS rail and its p devices under the VDDP rail. The input pair is drawn as translated copies, so both inputs carry current the same way, in the order xin_ml (1.47 um), xin_ml (0.42 um), xin_ref (1.47 um), xin_dum (0.42 um) at a 1.3 um gate pitch, with VSS-tied poly dummies at both ends. The latch (xln and xlp, hit and miss) is mirrored about the pair's centre line with dummies at its outer ends. xref_cap and xref_pre sit beside xin_ref, and the ml and ref inputs are wired alike.
+The sense end has its n devices on the VSS rail and its p devices under the VDDP rail. The input pair is drawn as translated copies, so both inputs carry current the same way, in the order xin_ml (1.47 um), xin_ml (0.42 um), xin_ref (1.42 um), xin_dum (0.47 um) at a 1.3 um gate pitch, with VSS-tied poly dummies at both ends. The latch (xln and xlp, hit and miss) is mirrored about the pair's centre line with dummies at its outer ends. xref_cap and xref_pre sit beside xin_ref, and the ml and ref inputs are wired alike. hit_n and miss_n run to the hold latch on met1 tracks 0.78 um apart, with msen, q or a VDDP shield on the track between them.
 
 ## Extracted loads
 
@@ -47,6 +47,49 @@ The figures below come from `signoff sim signoff/cam16x16.toml BENCH` runs with 
 **Combined mismatch at ss.** With the 0.7 ratio, f - T was 64.6 mV and T - d 56.5 mV as mean less three sigma. With the 0.78 ratio they are 39.6 and 65.1 mV, because the threshold's sigma grew. Both rows ask for 75 mV.
 
 **Search energy.** The energy bench gives 9.49 pJ at tt against the 8 pJ row (7.29 pJ on the schematic). Removing the extracted capacitors from a copy of the deck gave 8.54 pJ without the sense end's wiring, 8.71 pJ without the search lines' wiring and 6.78 pJ without any of the row's wiring. So the row's wiring costs 2.7 pJ a search: 0.95 pJ in the sense end, 0.78 pJ on the search lines and about 1 pJ on the match lines and the rest.
+
+## Sense offset traced
+
+We traced the threshold's sigma at tt on commit 0124d4b (21.4 mV) with scratch copies of the sense bench's deck, run with signoff's start-up file and the same 30 seeds. The kit draws each device's Vt mismatch from the subcircuit's mult parameter as well as its size, so a large mult on an instance takes its mismatch out and leaves the device as it is. Nothing of this is kept in the repository.
+
+| Mismatch left on | Sigma (mV) |
+|---|---|
+| every device | 21.4 |
+| input pair (xin_ml, xin_ref, xin_dum) | 7.9 |
+| latch (xln, xlp) | 18.0 |
+| latch NMOS (xln) | 17.9 |
+| every other device, the bits included | 0.6 |
+
+The latch NMOS is nearly all of it. With only the latch varying, the sigma was 15.1 mV without any of the sense end's inner capacitors, 14.9 mV without only the 2.0 fF between hit_n and miss_n, and 19.9 mV without those of dml, dref and tail. That bridge is the part of the wiring that matters, and the capacitance on dml and dref helps, because it lengthens the input pair's integration.
+
+Two changes followed:
+- **Shield.** miss_n moved from the track next to hit_n to the one above msen and q, and a VDDP track fills the gap between msen and q. The coupling fell to 0.5 fF and the sigma to 19.9 mV.
+- **Longer latch NMOS.** xln is 0.35 um long in place of 0.25, at the same 1.5 um width, so its Vt spread falls by 1/sqrt(1.4). The p gate stays 0.25 um long.
+
+Together the two changes moved the threshold down by 11 mV at ss and by 18 to 20 mV at the other corners. It is very sensitive to the balance of the latch outputs' loads, and 0.63 fF more on hit_n alone moved it down by another 32 mV at tt. The width ratio was set back to the middle as 1.42/1.89 = 0.75, with xin_dum 0.47 um.
+
+| Corner | Threshold at 0.78 (mV) | Threshold now (mV) |
+|---|---|---|
+| tt | 192 | 185 |
+| ss | 108 | 108 |
+| ff | 245 | 244 |
+| fs | 152 | 145 |
+| sf | 228 | 224 |
+
+The sigma at tt is now 11.6 mV over the bench's 30 samples (mean 183 mV), and 13.8 mV over a second draw of 30 (`--seed 2`, before the ratio was reset). The extracted wiring of the inner nodes is below, against commit 0124d4b.
+
+| Net | Before (fF) | Now (fF) |
+|---|---|---|
+| hit_n | 4.80 | 4.84 |
+| miss_n | 5.01 | 5.47 |
+| hit_n to miss_n | 1.97 | 0.50 |
+| qb, q | 4.05, 2.33 | 3.98, 2.29 |
+| tail | 2.56 | 2.57 |
+| dml, dref | 1.79, 1.39 | 1.81, 1.42 |
+| ref | 3.22 | 3.47 |
+| msen, pre_n | 3.20, 3.74 | 3.42, 3.75 |
+
+The shield adds capacitance to the latch outputs, so the sense end's wiring is not smaller, and the search energy at tt stayed at 9.46 pJ (9.48 pJ before). The margin bench was not rerun after these changes.
 
 ## Attempts on the margin at ss
 
