@@ -17,7 +17,7 @@ xin_ref dref ref  tail VSS sky130_fd_pr__nfet_01v8 w=1.42 l=0.45 ad=0.412 as=0.2
 xin_dum dref VSS  tail VSS sky130_fd_pr__nfet_01v8 w=0.47 l=0.45 ad=0.136 as=0.071 pd=1.52 ps=0.77  $ makes up the width difference, always off
 
 * LATCH
-xln_hit  hit_n  miss_n dml  VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ its Vt mismatch is nearly all of the threshold's sigma
+xln_hit  hit_n  miss_n dml  VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ long, since its Vt mismatch is most of the threshold's sigma
 xln_miss miss_n hit_n  dref VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlp_hit  hit_n  miss_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.217 as=0.217 pd=2.08 ps=2.08  $ restores the losing side
 xlp_miss miss_n hit_n  VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.75 l=0.25 ad=0.217 as=0.217 pd=2.08 ps=2.08

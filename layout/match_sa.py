@@ -13,7 +13,7 @@ WELL_Y = 2.9
 TRACK = 0.23
 # met1 track heights. Nets that never overlap in x share one. msen, q and a VDDP shield run between hit_n and
 # miss_n, because a bridge between the two latch outputs adds to the threshold's sigma. Side by side over the
-# 12 um to the hold latch they were coupled by 2.0 fF, now by 0.5 fF.
+# 12 um to the hold latch, they would be coupled by 2.0 fF (0.5 fF as drawn).
 TRACKS = {"tail": 1.1, "match": 1.1, "dml": 1.49, "dref": 1.49, "pre_n": 2.27,
           "hit_n": 3.12, "keep": 3.12, "msen": 3.51, "q": 3.51, "miss_n": 3.90, "qb": 4.29, "ml": 4.405, "ref": 4.405}
 

@@ -50,7 +50,7 @@ The figures below come from `signoff sim signoff/cam16x16.toml BENCH` runs with 
 
 ## Sense offset traced
 
-We traced the threshold's sigma at tt on commit 0124d4b (21.4 mV) with scratch copies of the sense bench's deck, run with signoff's start-up file and the same 30 seeds. The kit draws each device's Vt mismatch from the subcircuit's mult parameter as well as its size, so a large mult on an instance takes its mismatch out and leaves the device as it is. Nothing of this is kept in the repository.
+We traced the threshold's sigma at tt on commit 0124d4b (21.4 mV) with scratch copies of the sense bench's deck, run with signoff's start-up file and the same 30 seeds. The kit scales each device's Vt mismatch by 1/sqrt(l w mult), and mult sets nothing else in the device, so mult=1e12 on an instance takes its mismatch out and leaves the device as it is. Nothing of this is kept in the repository.
 
 | Mismatch left on | Sigma (mV) |
 |---|---|
@@ -60,7 +60,7 @@ We traced the threshold's sigma at tt on commit 0124d4b (21.4 mV) with scratch c
 | latch NMOS (xln) | 17.9 |
 | every other device, the bits included | 0.6 |
 
-The latch NMOS is nearly all of it. With only the latch varying, the sigma was 15.1 mV without any of the sense end's inner capacitors, 14.9 mV without only the 2.0 fF between hit_n and miss_n, and 19.9 mV without those of dml, dref and tail. That bridge is the part of the wiring that matters, and the capacitance on dml and dref helps, because it lengthens the input pair's integration.
+The latch NMOS is nearly all of it. With only the latch varying, the sigma was 15.1 mV without any of the sense end's inner capacitors, 14.9 mV without only the 2.0 fF between hit_n and miss_n, and 19.9 mV without those of dml, dref and tail. That bridge is the part of the wiring that matters. The capacitance on dml and dref helps, probably because it lengthens the input pair's integration.
 
 Two changes followed:
 - **Shield.** miss_n moved from the track next to hit_n to the one above msen and q, and a VDDP track fills the gap between msen and q. The coupling fell to 0.5 fF and the sigma to 19.9 mV.
@@ -68,15 +68,17 @@ Two changes followed:
 
 Together the two changes moved the threshold down by 11 mV at ss and by 18 to 20 mV at the other corners. It is very sensitive to the balance of the latch outputs' loads, and 0.63 fF more on hit_n alone moved it down by another 32 mV at tt. The width ratio was set back to the middle as 1.42/1.89 = 0.75, with xin_dum 0.47 um.
 
-| Corner | Threshold at 0.78 (mV) | Threshold now (mV) |
-|---|---|---|
-| tt | 192 | 185 |
-| ss | 108 | 108 |
-| ff | 245 | 244 |
-| fs | 152 | 145 |
-| sf | 228 | 224 |
+The margin bench at each corner on this row, with trim code 2 at every corner:
 
-The sigma at tt is now 11.6 mV over the bench's 30 samples (mean 183 mV), and 13.8 mV over a second draw of 30 (`--seed 2`, before the ratio was reset). The extracted wiring of the inner nodes is below, against commit 0124d4b.
+| Corner | Threshold at 0.78 (mV) | Threshold now (mV) | f - T (mV) | T - d (mV) |
+|---|---|---|---|---|
+| tt | 192 | 185 | 117 | 178 |
+| ss | 108 | 108 | 104 | 100 |
+| ff | 245 | 244 | 164 | 236 |
+| fs | 152 | 145 | 155 | 137 |
+| sf | 228 | 224 | 107 | 216 |
+
+The sigma at tt is now 11.6 mV over the bench's 30 samples (mean 183 mV), and 13.8 mV over a second draw of 30 (`--seed 2`, before the ratio was reset). At ff it is 13.1 mV and at ss 10.6 mV, against 23.2 and 19.3 mV before. The extracted wiring of the inner nodes is below, against commit 0124d4b.
 
 | Net | Before (fF) | Now (fF) |
 |---|---|---|
@@ -89,7 +91,7 @@ The sigma at tt is now 11.6 mV over the bench's 30 samples (mean 183 mV), and 13
 | ref | 3.22 | 3.47 |
 | msen, pre_n | 3.20, 3.74 | 3.42, 3.75 |
 
-The shield adds capacitance to the latch outputs, so the sense end's wiring is not smaller, and the search energy at tt stayed at 9.46 pJ (9.48 pJ before). The margin bench was not rerun after these changes.
+The shield adds capacitance to the latch outputs, so the sense end's wiring is not smaller, and the search energy at tt stayed at 9.46 pJ (9.48 pJ before).
 
 ## Attempts on the margin at ss
 
