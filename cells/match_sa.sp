@@ -13,8 +13,8 @@ xref_cap VSS ref VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=
 * gives dref the drain load of dml, so the ratio is not cancelled by the larger device's own junction.
 xtail   tail msen VSS  VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ the decision of a 4 um tail with 0.6 of its msen load
 xin_ml  dml  ml   tail VSS sky130_fd_pr__nfet_01v8 w=1.89 l=0.45 ad=0.548 as=0.284 pd=4.36 ps=2.19  $ area for offset, kick about 0.3 V
-xin_ref dref ref  tail VSS sky130_fd_pr__nfet_01v8 w=1.42 l=0.45 ad=0.412 as=0.213 pd=3.42 ps=1.72  $ 0.75 of the line input
-xin_dum dref VSS  tail VSS sky130_fd_pr__nfet_01v8 w=0.47 l=0.45 ad=0.136 as=0.071 pd=1.52 ps=0.77  $ makes up the width difference, always off
+xin_ref dref ref  tail VSS sky130_fd_pr__nfet_01v8 w=1.32 l=0.45 ad=0.383 as=0.198 pd=3.22 ps=1.62  $ 0.70 of the line input
+xin_dum dref VSS  tail VSS sky130_fd_pr__nfet_01v8 w=0.57 l=0.45 ad=0.165 as=0.086 pd=1.72 ps=0.87  $ makes up the width difference, always off
 
 * LATCH
 xln_hit  hit_n  miss_n dml  VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ long, since its Vt mismatch is most of the threshold's sigma

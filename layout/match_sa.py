@@ -163,9 +163,9 @@ def draw_sense_end(cell, x0):
     # INPUT PAIR
     # Translated copies, so both inputs carry current the same way: tail on the left of every island, the
     # drain on the right. xin_ml is a 1.47 um finger and a 0.42 um one; the ref side repeats them two pitches
-    # on as xin_ref (1.42 um) and xin_dum (0.47 um).
+    # on as xin_ref (1.32 um) and xin_dum (0.57 um).
     gates = []
-    for index, width in enumerate((1.47, 0.42, 1.42, 0.47)):  # xin_ml, xin_ml, xin_ref, xin_dum
+    for index, width in enumerate((1.47, 0.42, 1.32, 0.57)):  # xin_ml, xin_ml, xin_ref, xin_dum
         g = centre + (index - 1.5) * 1.3
         columns, spans = n_strip(cell, g - 0.515, width, [0.45])
         if index == 3:

@@ -112,7 +112,7 @@ Two changes followed:
 - **Shield.** miss_n moved from the track next to hit_n to the one above msen and q, and a VDDP track fills the gap between msen and q. The coupling fell to 0.5 fF and the sigma to 19.9 mV.
 - **Longer latch NMOS.** xln is 0.35 um long in place of 0.25, at the same 1.5 um width, so its Vt spread falls by 1/sqrt(1.4). The p gate stays 0.25 um long.
 
-Together the two changes moved the threshold down by 11 mV at ss and by 18 to 20 mV at the other corners. It is very sensitive to the balance of the latch outputs' loads, and 0.63 fF more on hit_n alone moved it down by another 32 mV at tt. The width ratio was set back to the middle as 1.42/1.89 = 0.75, with xin_dum 0.47 um.
+Together the two changes moved the threshold down by 11 mV at ss and by 18 to 20 mV at the other corners. It is very sensitive to the balance of the latch outputs' loads, and 0.63 fF more on hit_n alone moved it down by another 32 mV at tt. The width ratio was set back to the middle as 1.42/1.89 = 0.75, with xin_dum 0.47 um (later 0.70, below).
 
 The margin bench at each corner on this row, with trim code 2 at every corner:
 
