@@ -59,10 +59,11 @@ mismatch-200: cam-seq layout
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples 200 -j $(JOBS) --out build/mismatch_200
 
 # What the periphery hands a row at each corner, for the drawn row's own margin bench: five margin runs of the
-# macro, two at a time (about 7 GB). Rerun when the test of the table's inputs fails.
+# macro, two at a time (about 7 GB). Rerun when the test of the table's inputs fails. ROW_STIMULUS_FLAGS=--reuse
+# writes the table again from the last runs, if no source has changed since they started.
 .PHONY: row-stimulus
 row-stimulus: cam-seq layout
-	$(PYTHON) scripts/row_stimulus.py
+	$(PYTHON) scripts/row_stimulus.py $(ROW_STIMULUS_FLAGS)
 
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges.
 CROSSINGS := ff_low_supply,ss_high_supply,ss_passives_low,ff_passives_high

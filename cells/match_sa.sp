@@ -7,10 +7,10 @@ xref_pre ref pre_n VDDP ml_precharge
 xref_cap VSS ref VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 fF
 
 * INPUT PAIR AND TAIL
-* The 0.75 width ratio sets the threshold. It was 0.7 against the schematic line, but the drawn line's wiring
-* takes a smaller kick, and 0.7 put the threshold at 223 mV at tt on the drawn row. With the shield between
-* hit_n and miss_n and the longer latch NMOS, 0.78 put it about 20 mV below the middle of f and d. The dummy
-* gives dref the drain load of dml, so the ratio is not cancelled by the larger device's own junction.
+* The 0.70 width ratio sets the threshold, 115 mV at ss. The line's wiring, the shield between hit_n and miss_n
+* and the longer latch NMOS each moved it, and the later sense enable leaves room above it at ss, where T - d is
+* the tighter of the two combined-mismatch rows. The dummy gives dref the drain load of dml, so the ratio is not
+* cancelled by the larger device's own junction.
 xtail   tail msen VSS  VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ the decision of a 4 um tail with 0.6 of its msen load
 xin_ml  dml  ml   tail VSS sky130_fd_pr__nfet_01v8 w=1.89 l=0.45 ad=0.548 as=0.284 pd=4.36 ps=2.19  $ area for offset, kick about 0.3 V
 xin_ref dref ref  tail VSS sky130_fd_pr__nfet_01v8 w=1.32 l=0.45 ad=0.383 as=0.198 pd=3.22 ps=1.62  $ 0.70 of the line input

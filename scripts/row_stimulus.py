@@ -76,14 +76,13 @@ def run_corner(corner):
     (RUNS / f"{corner}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"the margin run at {corner} failed; see {RUNS / (corner + '.log')}")
-    return done.stdout
 
 
-def corner_entry(corner, printed):
+def corner_entry(corner):
     tables = list((RUNS / corner).rglob("row_stimulus.txt"))
     if len(tables) != 1:
         raise RuntimeError(f"expected one row_stimulus.txt under {RUNS / corner}, found {len(tables)}")
-    figures = margin.parse_figures(printed)
+    figures = margin.parse_figures((tables[0].parent / "command.log").read_text())
     names = ["trim_code", "f_mv", "d_mv", "margin_mv", "msen_ns"]
     macro = dict(zip(names, margin.need(figures, names, f"the margin run at {corner}")))
     traces = read_traces(tables[0])
@@ -102,19 +101,25 @@ def compact_json(table):
 
 
 def main():
+    """With --reuse, the table is written from the runs of an earlier call, if no source has changed since."""
     RUNS.mkdir(parents=True, exist_ok=True)
-    before = input_digests()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        printed = dict(zip(CORNERS, pool.map(run_corner, CORNERS)))
+    started = RUNS / "inputs.json"
+    if "--reuse" in sys.argv[1:]:
+        before = json.loads(started.read_text())
+    else:
+        before = input_digests()
+        started.write_text(json.dumps(before))
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            list(pool.map(run_corner, CORNERS))
     if input_digests() != before:
-        raise RuntimeError("a source changed while the margin runs were going; run again")
+        raise RuntimeError("a source changed since the margin runs started; run again")
     table = {
         "generated": "by scripts/row_stimulus.py (make row-stimulus) from the margin bench of signoff/cam16x16.toml; "
                      "do not edit",
         "inputs": before,
         "key": f"0x{margin.KEY:04X}",
         "time_unit": "ns",
-        "corners": {corner: corner_entry(corner, printed[corner]) for corner in CORNERS},
+        "corners": {corner: corner_entry(corner) for corner in CORNERS},
     }
     OUT.write_text(compact_json(table))
     print(f"wrote {OUT.relative_to(ROOT)}")

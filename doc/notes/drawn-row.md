@@ -19,7 +19,7 @@ Rows stack at 5.1 um with every other row mirrored, so neighbours share a rail a
 
 The bit cell has its latch inverters (PMOS over NMOS) on the left with the access devices under their outer contacts and one poly word line, and the low-Vt compare pair under the high-Vt match-line pulldown on the right. Bit 0 is at the far end of the line from the sense amplifier.
 
-The sense end has its n devices on the VSS rail and its p devices under the VDDP rail. The input pair is drawn as translated copies, so both inputs carry current the same way, in the order xin_ml (1.47 um), xin_ml (0.42 um), xin_ref (1.42 um), xin_dum (0.47 um) at a 1.3 um gate pitch, with VSS-tied poly dummies at both ends. The latch (xln and xlp, hit and miss) is mirrored about the pair's centre line with dummies at its outer ends. xref_cap and xref_pre sit beside xin_ref, and the ml and ref inputs are wired alike. hit_n and miss_n run to the hold latch on met1 tracks 0.78 um apart, with msen, q or a VDDP shield on the track between them.
+The sense end has its n devices on the VSS rail and its p devices under the VDDP rail. The input pair is drawn as translated copies, so both inputs carry current the same way, in the order xin_ml (1.47 um), xin_ml (0.42 um), xin_ref (1.32 um), xin_dum (0.57 um) at a 1.3 um gate pitch, with VSS-tied poly dummies at both ends. The latch (xln and xlp, hit and miss) is mirrored about the pair's centre line with dummies at its outer ends. xref_cap and xref_pre sit beside xin_ref, and the ml and ref inputs are wired alike. hit_n and miss_n run to the hold latch on met1 tracks 0.78 um apart, with msen, q or a VDDP shield on the track between them.
 
 ## The row's own margin bench
 
@@ -40,6 +40,10 @@ The periphery itself is still a schematic, so the figure holds the drawn row to 
 Replayed at tt and ss, the two rows gave a margin of 294.52 and 203.56 mV against 294.31 and 203.41 mV in the
 macro's margin runs that recorded the sources (`signoff sim signoff/cam_row.toml row` on the working tree of commit
 0124d4b with the bench added). A row run takes about 6 s.
+
+On the table written for the row as drawn now (sense enable delay, 0.70 ratio), `signoff run signoff/cam_row.toml`
+gave 395.12, 258.72, 532.89, 385.27 and 420.19 mV at tt, ss, ff, fs and sf, against 394.48, 258.83, 532.33, 385.08
+and 420.26 mV in the margin runs that recorded it, and ended SIGNOFF PASS.
 
 ## Extracted loads
 
@@ -150,6 +154,52 @@ Each was one margin run at ss on the drawn row, against a run of the same tree w
 | detector reference 0.76 um in place of 0.82 | commit 57b74ef | 81 | 8.5 |
 
 The far-end line falls about 0.1 mV/ps at msen at ss, so the 60 mV that the combined-mismatch rows need would cost about 0.6 ns of search delay. None of these was kept.
+
+## Sense enable delay
+
+The search delay at ss had 0.7 ns to spare, so msen is now held back on purpose. Two minimum-width inverters with
+channels of 0.3 um sit between the replica's sense-enable latch and the msen driver. The detector, its cut-off and
+the latch's hold stay on the latch output. Channels of 0.5 um with 10 fF on each stage held msen back 1.94 ns at ss,
+and 0.5 and 0.4 um without the capacitors 0.83 and 0.66 ns, all too close to the 3 ns row. The change was read
+before it was kept (design review, sense enable delay), and the reading found that it buys only f - T, so the
+threshold was raised with it.
+
+| Run at ss | msen (ns) | f (mV) | d (mV) | T (mV) | f - T, T - d (mV) |
+|---|---|---|---|---|---|
+| before, on commit 0124d4b | 1.721 | 209.5 | 6.1 | 108.5 | 101.0, 102.4 |
+| the delay on the same commit | 2.193 | 252.5 | 8.1 | 108.5 | 144.0, 100.4 |
+
+After the wiring cut and the sense end's shield were merged, the 0.75 ratio put the threshold at 92.7 mV at ss,
+too close to d for the combined mismatch. The ratio is now 1.32/1.89 = 0.70 (xin_dum 0.57 um), and the sense
+bench gives 196.0, 115.4, 257.4, 153.4 and 238.2 mV at tt, ss, ff, fs and sf. A 0.68 ratio with a 0.6 um dummy
+failed DRC and LVS in the drawn pair and was not pursued.
+
+With the delay, the 0.70 ratio and the rest of the row as drawn now, the combined mismatch bench at ss
+(`signoff sim signoff/cam16x16.toml mismatch --corner ss --samples 30`) gave f - T of 102.8 mV and T - d of 85.6 mV
+as mean less three sigma, both over the 75 mV rows, with 0 wrong reads. The sigmas were 9.1 mV for T, 10.7 mV for
+f and 0.081 ns for msen. The threshold's sigma at tt over the sense bench's 30 samples is 11.3 mV. The search delay
+at ss was 2.760 ns with the 0.75 ratio (`signoff sim signoff/cam16x16.toml delay --corner ss`).
+
+## Attempts on the search energy
+
+Each is the energy bench at tt (`signoff sim signoff/cam16x16.toml energy --corner tt`) on the drawn row as it
+stood after the change.
+
+| Change | Energy (pJ) |
+|---|---|
+| none, commit 0124d4b | 9.476 |
+| the bit cell's wiring cut (above) | 9.311 |
+| and the search-line drivers sized for the lighter lines (2 and 2.7 um in place of 3 and 4 um) | 8.952 |
+| and the sense end's shield, the 0.35 um latch NMOS and the sense enable delay, at the 0.75 ratio | 9.167 |
+| the same at the 0.70 ratio without the sense enable delay | 9.217 |
+
+The delay costs no energy. The 0.2 pJ over the drivers' 8.952 pJ came with the sense end's shield and longer latch
+NMOS, which bought the threshold's sigma, and the sense end's redraw on its own left the energy at 9.46 pJ (section
+above).
+None of the three reaches 8 pJ. What is left is mostly the compare nodes, which every search of this pattern
+discharges in all 256 cells and the search lines restore, the sense amplifiers' reset, and the precharge of the
+match lines, each of which would need a smaller cell device or a weaker sense amplifier, and the margin and the
+threshold's sigma have been bought with exactly those.
 
 ## Failures met on the way
 

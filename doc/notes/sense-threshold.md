@@ -1,6 +1,6 @@
 # Match sense amplifier threshold
 
-Since the row was drawn, the sense bench runs on the extracted row, the width ratio is 0.75 and the latch NMOS is 0.35 um long. The note on the drawn row gives those thresholds and the reasons. What follows is the schematic work on a line of 16 cells and the 9 fF wire estimate, with the 0.7 ratio.
+Since the row was drawn, the sense bench runs on the extracted row, the width ratio is 0.70 and the latch NMOS is 0.35 um long. The note on the drawn row gives those thresholds and the reasons. What follows is the schematic work on a line of 16 cells and the 9 fF wire estimate, with the 0.7 ratio.
 
 The match sense amplifier is a StrongARM latch whose inputs are the floating match line and a floating reference node, both precharged to VDDP. The line input is 2.1 um wide and the reference input 1.47 um, and that 0.7 ratio sets the threshold. The sense bench finds it by bisection on a line of 16 cells and the 9 fF wire estimate.
 
