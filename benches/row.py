@@ -83,6 +83,17 @@ def deck(stimulus, vdd, flat):
     return "\n".join(lines) + "\n"
 
 
+def stimulus_for(table, corner, vdd, temp):
+    """The corner's entry, which must have been recorded at the header's supply and temperature."""
+    if corner not in table["corners"]:
+        raise RuntimeError(f"{STIMULUS.name} holds no stimulus for the corner {corner}")
+    stimulus = table["corners"][corner]
+    if abs(stimulus["vdd"] - vdd) > 1e-9 or abs(stimulus["temp"] - temp) > 1e-9:
+        raise RuntimeError(f"{STIMULUS.name} was recorded at {stimulus['vdd']} V and {stimulus['temp']} C, "
+                           f"the corner {corner} is at {vdd} V and {temp} C")
+    return stimulus
+
+
 def main():
     try:
         folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
@@ -92,13 +103,7 @@ def main():
         return 2
     header_text = Path(header).read_text()
     vdd, temp = corner_of(header_text)
-    table = json.loads(STIMULUS.read_text())
-    if corner not in table["corners"]:
-        raise RuntimeError(f"{STIMULUS.name} holds no stimulus for the corner {corner}")
-    stimulus = table["corners"][corner]
-    if abs(stimulus["vdd"] - vdd) > 1e-9 or abs(stimulus["temp"] - temp) > 1e-9:
-        raise RuntimeError(f"{STIMULUS.name} was recorded at {stimulus['vdd']} V and {stimulus['temp']} C, "
-                           f"the corner {corner} is at {vdd} V and {temp} C")
+    stimulus = stimulus_for(json.loads(STIMULUS.read_text()), corner, vdd, temp)
 
     path = Path(folder) / "row.sp"
     path.write_text(f"* cam_row margin on the drawn row\n{header_text}.include {netlist}\n"

@@ -371,12 +371,12 @@ in the reading: mismatch at tt, ff and fs, delay at the crossings, and the funct
 Run time
 --------
 
-Wall time of each whole-macro run in the sign-off run of `make check` on a clean clone of commit 112d087 (five runs
+Wall time of each whole-macro run in the sign-off run of `make check` on a clean clone of commit 37aef67 (five runs
 at a time on eight cores, the extracted row in every word), from ngspice's rusage: the time in all, the part spent
 before the transient (reading the macro in), and the accepted time points. The command benches print no rusage, so
-their times come from the file times of their run folders: the margin bench took 963 s for its five corners, the
-model bench 582 s, the sense bench's 30 samples 397 s, the combined mismatch bench's 120 samples about 8,700 s and
-the drawn row's own bench 840 s for its five corners.
+their times come from the file times of their run folders: the margin bench took 851 s for its five corners, the
+model bench 747 s, the sense bench's 30 samples 365 s, the combined mismatch bench's 120 samples about 9,900 s and
+the drawn row's own bench 33 s for its five corners (840 s while it searched 16 rows through the whole periphery).
 
 .. list-table::
    :header-rows: 1
@@ -388,101 +388,101 @@ the drawn row's own bench 840 s for its five corners.
      - Accepted time points
    * - function
      - tt
-     - 809
-     - 21
-     - 6,082
+     - 834
+     - 20
+     - 6,076
    * - function
      - ss
-     - 784
-     - 20
-     - 5,687
+     - 823
+     - 21
+     - 5,593
    * - function
      - ff
-     - 781
-     - 20
-     - 6,177
+     - 827
+     - 19
+     - 6,150
    * - function
      - fs
-     - 732
-     - 20
-     - 5,736
+     - 760
+     - 19
+     - 5,674
    * - function
      - sf
-     - 931
-     - 21
-     - 6,315
+     - 927
+     - 19
+     - 6,223
    * - wake, with the sleep entry
      - tt
-     - 473
-     - 18
-     - 3,956
+     - 506
+     - 20
+     - 3,944
    * - wake, with the sleep entry
      - ss
-     - 478
+     - 507
      - 18
-     - 3,747
+     - 3,670
    * - wake, with the sleep entry
      - ff
-     - 471
-     - 15
-     - 4,035
+     - 497
+     - 17
+     - 4,009
    * - wake, with the sleep entry
      - fs
-     - 422
-     - 14
-     - 3,754
+     - 454
+     - 16
+     - 3,717
    * - wake, with the sleep entry
      - sf
-     - 554
-     - 14
-     - 4,118
+     - 604
+     - 16
+     - 4,056
    * - setup and hold
      - tt
-     - 160
-     - 14
-     - 1,262
+     - 181
+     - 15
+     - 1,248
    * - setup and hold
      - ss
-     - 172
-     - 15
-     - 1,203
+     - 184
+     - 17
+     - 1,177
    * - setup and hold
      - ff
-     - 167
-     - 15
+     - 197
+     - 20
      - 1,293
    * - setup and hold
      - fs
-     - 151
-     - 16
-     - 1,202
+     - 165
+     - 22
+     - 1,189
    * - setup and hold
      - sf
-     - 235
-     - 16
-     - 1,347
+     - 256
+     - 17
+     - 1,350
    * - delay
      - tt
-     - 230
-     - 14
-     - 1,606
+     - 242
+     - 17
+     - 1,650
    * - delay
      - ss
-     - 240
+     - 253
      - 15
-     - 1,591
+     - 1,636
    * - energy
      - tt
-     - 103
+     - 96
      - 19
-     - 614
+     - 609
    * - retention, two runs
      - ff
-     - 563
+     - 638
      - not separated
      - 3,529
 
-The whole `.ci/run` took 67.7 minutes on eight cores (326 minutes of user CPU time), against 45.5 minutes (218) for
-commit c42a5fa with schematic rows. The extracted rows make every whole-macro run slower, and the combined mismatch
-bench is still the largest part. On two cores the check would take close to three hours, over the CI limit. The
-30-minute aim is not reached.
+The whole `.ci/run` took 70.8 minutes on eight cores (341 minutes of user CPU time), against 67.7 minutes (326) for
+commit 112d087. The row bench now costs seconds, and the combined mismatch bench, still the largest part, took about
+1,200 s more than in that run. On two cores the check would take close to three hours,
+over the CI limit. The 30-minute aim is not reached.

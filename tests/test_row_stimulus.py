@@ -2,6 +2,8 @@ import json
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -46,3 +48,29 @@ def test_the_deck_drives_each_column_by_its_key_bit():
     assert f"vsl3 sl3_src 0 {row.pwl(stimulus['signals']['sl2'])}" in text
     assert f"rsl3 sl3_src sl3 {row.DRIVER_OHMS}" in text
     assert ".ic v(xword0.xbit0_d)=1.8 " in text and ".ic v(xword1.xbit0_d)=0 " in text
+
+
+def test_a_corner_missing_from_the_table_fails():
+    with pytest.raises(RuntimeError, match="nokit_corner"):
+        row.stimulus_for(TABLE, "nokit_corner", 1.8, 25)
+
+
+def test_a_table_recorded_at_another_supply_fails():
+    with pytest.raises(RuntimeError, match="recorded at 1.62"):
+        row.stimulus_for(TABLE, "ss", 1.98, -40)
+    assert row.stimulus_for(TABLE, "ss", 1.62, -40) is TABLE["corners"]["ss"]
+
+
+def test_a_garbled_trace_file_fails(tmp_path):
+    path = tmp_path / "row_stimulus.txt"
+    path.write_text(" time v(vddp) v(msen)\n 0 1.8 0\n 1e-9 1.8\n")
+    with pytest.raises(RuntimeError, match="wrdata"):
+        row_stimulus.read_traces(path)
+
+
+def test_a_trace_file_is_read_by_name_from_time_zero(tmp_path):
+    path = tmp_path / "row_stimulus.txt"
+    path.write_text(" time v(vddp) v(msen)\n 2e-13 1.8 0\n 1e-9 1.79 1.8\n")
+    traces = row_stimulus.read_traces(path)
+    assert traces["msen"] == ([0.0, 2e-13, 1e-9], [0.0, 0.0, 1.8])
+    assert traces["vddp"][1] == [1.8, 1.8, 1.79]

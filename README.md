@@ -35,9 +35,10 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
 
 The unit row (16 cells, the match-line precharge and the sense amplifier) is drawn and extracted; every other block
 is still a schematic with estimated wire loads. In every whole-macro run each of the 16 words is the extracted row.
-All figures are from the run of `make check` on a clean clone of commit 112d087 with an empty HOME (`.ci/run`, five
-simulations at a time on eight cores, 67.7 minutes, 326 minutes of CPU). `signoff run signoff/cam16x16.toml` ended SIGNOFF OPEN
-and `signoff run signoff/cam_row.toml` SIGNOFF OPEN: every failing item is on the list of open items.
+All figures are from the run of `make check` on a clean clone of commit 37aef67 with an empty HOME (`.ci/run`, five
+simulations at a time on eight cores, 70.8 minutes, 341 minutes of CPU). `signoff run signoff/cam16x16.toml` ended
+SIGNOFF OPEN, with only the search energy failing, which is on the list of open items, and
+`signoff run signoff/cam_row.toml` ended SIGNOFF PASS.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -45,38 +46,40 @@ and `signoff run signoff/cam_row.toml` SIGNOFF OPEN: every failing item is on th
 | Search errors, whole macro | 0 | 0 | all five corners | met |
 | Search errors at typical | 0 | 0 | tt | met |
 | Search errors read 3.0 ns after the clk pin (project row) | 0 | 0 | all five corners | met |
-| Match to one-mismatch margin at msen, after trim | at least 150 mV | 203.4 mV | ss (tt 294.3, fs 291.8, sf 323.0, ff 399.6) | met |
-| The same margin on the row's own configuration | at least 150 mV | 203.5 mV | ss (tt 295.1, fs 291.7, sf 323.2, ff 400.8), cam_row | open: its bench uses undrawn periphery |
-| Margin at the mid code (datasheet figure) | none | 206.3 to 401.4 mV | ss to ff | measured |
+| Match to one-mismatch margin at msen, after trim | at least 150 mV | 258.8 mV | ss (tt 394.5, fs 385.1, sf 420.3, ff 532.3) | met |
+| The same margin on the drawn row alone, cam_row | at least 150 mV | 258.7 mV | ss (tt 395.1, fs 385.3, sf 420.2, ff 532.9) | met |
+| Margin at the mid code (datasheet figure) | none | 260.6 to 533.8 mV | ss to ff | measured |
 | Trim code that the rule picks, held by the decks (project row) | exactly 2 | 2 | all five corners | met |
-| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 21.4 mV | tt | open |
-| f - T and T - d at msen (project rows) | at least 75 mV | 101.0 and 102.4 mV | ss (sf f - T 100.6) | met |
-| f - T with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 39.5 mV | ss (tt 50.9, fs 90.2, ff 100.6) | open |
-| T - d with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 65.2 mV | ss (fs 110.3, tt 147.8, ff 197.3) | open |
-| Search delay, clock edge to a valid vector | at most 3.0 ns | 2.275 ns | ss | met |
-| Search delay, stretch | at most 2.0 ns | 1.401 ns | tt | met (stretch) |
-| Search energy, every word missing in all 16 bits | at most 8 pJ | 9.48 pJ | tt | open |
+| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 11.3 mV | tt | met |
+| f - T and T - d at msen (project rows) | at least 75 mV | 148.6 and 110.2 mV | ss | met |
+| f - T with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 102.8 mV | ss (tt 158.1, fs 195.9, ff 232.0) | met |
+| T - d with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 85.6 mV | ss (fs 123.1, tt 164.1, ff 221.5) | met |
+| Search delay, clock edge to a valid vector | at most 3.0 ns | 2.735 ns | ss | met |
+| Search delay, stretch | at most 2.0 ns | 1.702 ns | tt | met (stretch) |
+| Search energy, every word missing in all 16 bits | at most 8 pJ | 9.17 pJ | tt | open |
 | Setup and hold bench errors and msen errors (project rows) | 0 | 0 and 0 | all five corners | met |
 | Setup and hold that the pins had in that bench (project rows) | at most 0.5 and 0.3 ns | 0.495 and 0.286 ns | ss and sf | met |
-| Wake to the first correct vector | at most 30 ns | 22.21 ns | ss (tt 21.25, ff 20.91, fs 21.62, sf 21.04) | met |
+| Wake to the first correct vector | at most 30 ns | 22.60 ns | ss (tt 21.55, ff 21.12, fs 21.97, sf 21.33) | met |
 | Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners | met |
-| Retention current, all 256 bits held | at most 5 uA | 0.95 uA | ff (VDDP from 0.9 V) | met |
+| Retention current, all 256 bits held | at most 5 uA | 0.96 uA | ff (VDDP from 0.9 V) | met |
 | Matched-cell guard (project row) | at least 150 mV | 205.5 mV | fs, 1.98 V, 85 C | met |
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
 | Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |
-| Model margin against the transistors | at most 15% | 10.01% | fs (tt 8.32, ss 6.18, ff 7.85, sf 6.21) | met |
+| Model margin against the transistors | at most 15% | 7.40% | fs (tt 5.55, ss 4.32, ff 5.15, sf 3.62) | met |
 
-The extracted row is what moved the figures from the schematic run of commit c42a5fa (margin 276.8 mV at ss, energy
-7.29 pJ, sense sigma 14.6 mV, delay 1.887 ns). The match line carries 17.2 fF of wiring against the 9 fF estimate,
-each row adds 1.06 fF to every search line, and the sense end's inner nodes carry 27 fF of wiring. The note on the
-drawn row gives the runs behind this, the threshold ratio that was reset for the drawn line (0.7 to 0.78), and the
-attempts on the margin at ss.
+The drawn row's own margin comes from a bench of two drawn rows whose inputs replay what the macro's schematic
+periphery hands a row at each corner (the note on the drawn row). Since the first drawing, the bit cell's wires were
+moved off their neighbours (match line 14.2 fF, search lines 0.84 fF a row), the search-line drivers were sized for
+the lighter lines, the sense amplifier's latch outputs got a shield and a longer latch NMOS (the threshold's sigma
+fell from 21.4 to 11.3 mV), msen is held back by two slow inverters after the replica (0.47 ns at ss, read first in
+the design review's section on the sense enable delay), and the sense amplifier's width ratio is 0.70. The search
+energy fell from 9.48 to 9.17 pJ and is still over its 8 pJ row after three attempts, which the note on the drawn row
+gives with their runs.
 
 The planted faults (standard-Vt compare devices, caught by the guard bench; ready held low in WAKE, caught by the
 logic bench; the match-line pulldown drawn without its high-Vt marker, caught by LVS) were caught in the same run.
-The open items, which CI prints from signoff/pending, are the energy, the sense sigma and the combined mismatch on
-the drawn row, a row bench that runs on drawn blocks alone, the model's own timing and its fault, the trim's small
-range, a wake current budget at one crossing and the 30-minute aim for CI.
+The open items, which CI prints from signoff/pending, are the search energy, the model's own timing and its fault,
+the trim's small range, a wake current budget at one crossing and the 30-minute aim for CI.
 
 ## Set-up
 
@@ -101,7 +104,7 @@ signoff/pending, which CI prints.
 | cells/ | one SPICE subcircuit a block; cam_row, cam_array and cam16x16 are generated level netlists |
 | layout/ | the gdstk scripts that draw the unit row (bits and row in cam_row.py, the sense end in match_sa.py) |
 | rtl/ | the sequencer cam_seq and its testbenches |
-| benches/ | ngspice decks and the Python command benches (margin, model); block decks under benches/blocks |
+| benches/ | ngspice decks and the Python command benches (margin, model, row); the row bench's stimulus table; block decks under benches/blocks |
 | model/ | the Python model of match margin, droop and sense threshold |
 | scripts/ | generators of the level netlists and decks, synthesis, the cell sweep, the logic and flow benches |
 | flow/ | the OpenROAD flow configuration of the sequencer |
@@ -110,7 +113,8 @@ signoff/pending, which CI prints.
 | doc/ | datasheet, design review table and design notes |
 
 Useful targets besides the two above: `make layout` (the unit row's GDS, which signoff checks and extracts),
-`make layout-png` (the pictures of it in doc/), `make cell-sweep` (pulldown length and compare width), `make blocks` (write
+`make layout-png` (the pictures of it in doc/), `make row-stimulus` (the row bench's table, from five margin
+runs of the macro), `make cell-sweep` (pulldown length and compare width), `make blocks` (write
 and power-gate block decks at five corners), `make energy-split` (the energy bench's search by block),
 `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives),
 `make mismatch-200` (the combined mismatch bench at 200 samples; run it alone, each sample holds 2.9 GB),

@@ -46,7 +46,7 @@ restores the lines.
 
 These windows are what the setup and hold bench drives. Every input carries its value only from its setup before
 the clk pin's edge to 0.3 ns after it, and the complement outside, through writes and searches with 0, 1 and 16
-mismatched bits. It read every vector right at tt, ss, ff, fs and sf in the sign-off run of commit 112d087, where
+mismatched bits. It read every vector right at tt, ss, ff, fs and sf in the sign-off run of commit 37aef67, where
 the longest setup that a pin had was 0.495 ns (ss) and the longest hold 0.286 ns (sf). The input latches close on a clock taken from the clk pin two
 gates after it, and reopen only after the cycle's evaluate and write phases have ended.
 
@@ -60,21 +60,21 @@ code to use, up to 7. The margin bench picks its code by this rule.
 
 ## Electrical figures
 
-Figures from the run of `make check` on a clean clone of commit 112d087, with the extracted unit row in every word
+Figures from the run of `make check` on a clean clone of commit 37aef67, with the extracted unit row in every word
 and every other block a schematic with estimated wire loads. Rows marked open miss their limit and stand on the
 list of open items.
 
 | Figure | Value | Corner |
 |---|---|---|
-| search delay, clk to a valid vector | 2.275 ns | ss, 1.62 V, -40 C |
-| search delay | 1.401 ns | tt, 1.8 V, 25 C |
-| search energy, every word missing in all 16 bits, key inverted | 9.48 pJ (open, limit 8 pJ) | tt |
-| match to one-mismatch margin at msen, trim code 2 | 203.4 to 399.6 mV | ss to ff |
-| the same margin with every block's mismatch, mean less 3 sigma of f - T | 39.5 mV above the threshold (open, limit 75 mV) | ss, 30 samples |
-| sense threshold below VDDP, 30 samples | sigma 21.4 mV (open, limit 20 mV) | tt |
-| wake, sleep pin low to the first correct vector | 20.91 to 22.21 ns | ff to ss |
-| peak supply current on wake | 13.1 mA | sf |
-| retention current, clock running | 0.95 uA | ff, 1.98 V, 85 C |
+| search delay, clk to a valid vector | 2.735 ns | ss, 1.62 V, -40 C |
+| search delay | 1.702 ns | tt, 1.8 V, 25 C |
+| search energy, every word missing in all 16 bits, key inverted | 9.17 pJ (open, limit 8 pJ) | tt |
+| match to one-mismatch margin at msen, trim code 2 | 258.8 to 532.3 mV | ss to ff |
+| the same margin with every block's mismatch, mean less 3 sigma of f - T and of T - d | 102.8 and 85.6 mV | ss, 30 samples |
+| sense threshold below VDDP, 30 samples | sigma 11.3 mV | tt |
+| wake, sleep pin low to the first correct vector | 21.12 to 22.60 ns | ff to ss |
+| peak supply current on wake | 13.0 mA | sf |
+| retention current, clock running | 0.96 uA | ff, 1.98 V, 85 C |
 | trim code chosen by the rule above | 2 | every process corner at 25 C, 1.8 V |
 
 The retention current is the macro's own VDD current. In sleep the clk pin still drives about 17 fF of gates on the

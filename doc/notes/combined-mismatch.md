@@ -26,8 +26,21 @@ their difference has the spread it has in a part.
 
 ## Results
 
-30 samples at each corner in the sign-off run of `make check` on a clean clone of commit c42a5fa (the run that the
-README names), schematic. Mean and sigma are taken from the mean less and plus three sigma that signoff reports.
+30 samples at each corner in the sign-off run of `make check` on a clean clone of commit 37aef67, with the extracted
+row in every word, the sense enable delay and the 0.70 ratio (the note on the drawn row). Mean and sigma are taken
+from the mean less and plus three sigma that signoff reports. Wrong reads were 0 in all 120 samples.
+
+| Corner | f - T mean (mV) | f - T sigma (mV) | f - T mean less 3 sigma (mV) | T - d mean (mV) | T - d sigma (mV) | T - d mean less 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 199.3 | 13.7 | 158.1 | 194.2 | 10.0 | 164.1 |
+| ss | 145.5 | 14.3 | 102.8 | 112.7 | 9.0 | 85.6 |
+| ff | 276.5 | 14.8 | 232.0 | 255.2 | 11.2 | 221.5 |
+| fs | 235.5 | 13.2 | 195.9 | 149.6 | 8.8 | 123.1 |
+
+Both rows hold at every corner, with T - d at ss the tightest (10.6 mV above its 75 mV limit). The first drawing
+of the row gave 39.5 and 65.2 mV at ss before the sense end's shield, the delay and the new ratio.
+
+The same bench on the schematic rows, in the sign-off run of commit c42a5fa:
 
 | Corner | f - T mean (mV) | f - T sigma (mV) | f - T mean less 3 sigma (mV) | T - d mean (mV) | T - d sigma (mV) | T - d mean less 3 sigma (mV) |
 |---|---|---|---|---|---|---|
@@ -50,7 +63,8 @@ about 6,400 s of wall time in all, five at a time on eight cores.
 
 `make mismatch-200` runs 200 samples at one corner, ss unless MISMATCH_CORNERS names others. A first start beside a
 sign-off run made the machine run out of memory (note on the memory of whole-macro runs) and was stopped. The run
-at ss on its own at commit 5b225e9, five samples at a time, gave:
+at ss on its own at commit 5b225e9 (schematic rows), five samples at a time, gave the figures below. It has not
+been run on the drawn row.
 
 | Figure | Mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Range of the 200 samples (mV) | Row |
 |---|---|---|---|---|---|

@@ -192,6 +192,7 @@ stood after the change.
 | and the search-line drivers sized for the lighter lines (2 and 2.7 um in place of 3 and 4 um) | 8.952 |
 | and the sense end's shield, the 0.35 um latch NMOS and the sense enable delay, at the 0.75 ratio | 9.167 |
 | the same at the 0.70 ratio without the sense enable delay | 9.217 |
+| all of it, at the 0.70 ratio (the clean-clone sign-off run of commit 37aef67) | 9.169 |
 
 The delay costs no energy. The 0.2 pJ over the drivers' 8.952 pJ came with the sense end's shield and longer latch
 NMOS, which bought the threshold's sigma, and the sense end's redraw on its own left the energy at 9.46 pJ (section
