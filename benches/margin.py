@@ -236,6 +236,18 @@ def corner_of(header):
     return float(vdd[1]), float(temp[1])
 
 
+def run_deck(folder, name, text):
+    """Runs a whole deck in ngspice in the folder and returns what it printed as figures. Any error fails."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        raise RuntimeError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+    return parse_figures(log)
+
+
 class Runner:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = Path(folder), Path(header).read_text(), Path(netlist)
@@ -251,14 +263,7 @@ class Runner:
         row = "" if self.extracted_row else f".include {ROOT}/cells/cam_row.sp\n"
         body = flat_names(body) if self.extracted_row else body
         text = f"* cam16x16 margin {name}\n{head}.include {self.netlist}\n.include {ROOT}/cells/cam_array.sp\n{row}{body}.end\n"
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=3600)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode != 0 or ERROR.search(log):
-            raise RuntimeError(f"ngspice failed on {name}; see {self.folder / (name + '.log')}")
-        return parse_figures(log)
+        return run_deck(self.folder, name, text)
 
 
 def threshold_deck():

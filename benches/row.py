@@ -4,12 +4,11 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from margin import ERROR, KEY, STEP, WINDOW_NS, bit, corner_of, need, parse_figures  # noqa: E402
+from margin import KEY, STEP, WINDOW_NS, bit, corner_of, need, run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STIMULUS = ROOT / "benches" / "row_stimulus.json"
@@ -18,7 +17,7 @@ STIMULUS = ROOT / "benches" / "row_stimulus.json"
 WORDS = [KEY ^ 1, KEY]
 
 # The recorded waveforms already carry the load of 16 rows, so each source only needs an impedance small against
-# its driver's: the two rows here take a few fF from a search line, and 200 ohm holds that to about a picosecond.
+# its driver's. With 200 ohm msen came 4 ps later at tt than from an ideal source, on the two rows' tails.
 DRIVER_OHMS = 200
 SUPPLY_OHMS = 1
 
@@ -105,16 +104,9 @@ def main():
     vdd, temp = corner_of(header_text)
     stimulus = stimulus_for(json.loads(STIMULUS.read_text()), corner, vdd, temp)
 
-    path = Path(folder) / "row.sp"
-    path.write_text(f"* cam_row margin on the drawn row\n{header_text}.include {netlist}\n"
-                    f"{deck(stimulus, vdd, flat_row(netlist))}.end\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log = done.stdout + done.stderr
-    (Path(folder) / "row.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        raise RuntimeError(f"ngspice failed; see {Path(folder) / 'row.log'}")
-
-    fall, droop, msen, read = need(parse_figures(log), ["f_mv", "d_mv", "msen_ns", "read"], "the row run")
+    text = f"* cam_row margin on the drawn row\n{header_text}.include {netlist}\n{deck(stimulus, vdd, flat_row(netlist))}.end\n"
+    figures = run_deck(folder, "row", text)
+    fall, droop, msen, read = need(figures, ["f_mv", "d_mv", "msen_ns", "read"], "the row run")
     print(f"trim_code = {stimulus['trim_code']}")
     print(f"f_mv = {fall:.2f}")
     print(f"d_mv = {droop:.2f}")

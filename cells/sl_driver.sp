@@ -45,7 +45,7 @@ xd_slb_p  d_slb a_slb VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.32 as
 
 * LINE DRIVERS
 * About 20 fF of drawn line and 16 compare devices. Sized down from 3 and 4 um once the drawn rows' lines came in
-* lighter than their estimate, which saved 0.36 pJ a search. The search delay at ss was 2.29 ns with them.
+* lighter than their estimate, which saved 0.36 pJ a search (search delay 2.29 ns at ss, before msen was delayed).
 xsl_n  sl  d_sl  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.3 as=0.58 pd=2.6 ps=4.6
 xsl_p  sl  d_sl  VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 nf=2 ad=0.4 as=0.78 pd=3.3 ps=6.0  $ restores every x within precharge
 xslb_n slb d_slb VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.3 as=0.58 pd=2.6 ps=4.6
