@@ -5,8 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
 # A whole-macro run holds about 3.8 GB. Four whole-macro runs and a margin run together (about 18 GB of 23) ran at
-# the speed of one alone, so sign-off runs one simulation per 4.6 GB, and no more than there are cores.
-JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gib // 4.6))))")
+# the speed of one alone, so sign-off runs one simulation per 4.6 GB, and no more than the cores this process may
+# use, which a container or a CI runner can set below the machine's count.
+JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(gib // 4.6))))")
 
 .PHONY: all check levels benches layout function cell-sweep blocks mismatch-200 crossings test signoff clean
 
@@ -53,7 +54,8 @@ blocks:
 	  for corner in tt ss ff fs sf; do $(PYTHON) benches/blocks/run_block.py benches/blocks/$$deck.sp $$corner || exit 1; done; \
 	done
 
-# The combined mismatch run at 200 samples, longer than CI allows: about 40 s of CPU and 2.9 GB a sample. Run it alone.
+# The combined mismatch run at 200 samples, longer than CI allows: about 42 s of CPU and 1.3 GB a sample at ss.
+# Run it apart from sign-off, whose whole-macro runs hold 3.8 GB each.
 MISMATCH_CORNERS ?= ss
 mismatch-200: cam-seq layout
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples 200 -j $(JOBS) --out build/mismatch_200

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Match-line margin at sense enable: trim search at 25 C and 1.8 V, then the corner at the chosen code."""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -31,25 +32,45 @@ def bit(value, index):
     return (value >> index) & 1
 
 
-SEARCH_NS = 20  # two searches, gclk rising at 5 and 15 ns
-WINDOW_NS = 12  # the second search is measured from here on
-STEP = "tran 20p 20n 0 50p uic"  # 20 ps moved f and d by 1 to 2 mV and took twice the time
+@dataclasses.dataclass(frozen=True)
+class Timeline:
+    stop_ns: float
+    key_ns: float  # the inverted key gives way to the key here; 0 for the key from the start
+    edge_ns: float  # gclk edge of the measured search
+    window_ns: float  # measures look from here on
+    read_ns: float  # match outputs read here
+
+    def step(self):
+        # 20 ps moved f and d by 1 to 2 mV and took twice the time
+        return f"tran 20p {self.stop_ns:g}n 0 50p uic"
 
 
-def supplied_sources(key=KEY):
+# Two searches, gclk rising at 5 and 15 ns: the inverted key leaves every compare node recovering for the second.
+TWO_SEARCHES = Timeline(stop_ns=20, key_ns=11, edge_ns=15, window_ns=12, read_ns=19.5)
+# One search at 5 ns. Every compare node starts at 0 V and recovers through the precharge phase, as after a search
+# with the inverted key. At tt, ss, ff and fs, f, d and msen came within 1.2 mV, 0.4 mV and 4 ps of the second of two
+# searches, in half the transient.
+ONE_SEARCH = Timeline(stop_ns=10, key_ns=0, edge_ns=5, window_ns=2, read_ns=9.5)
+# The margin and mismatch decks search once; the model bench keeps two searches for its release timing.
+MARGIN = ONE_SEARCH
+
+
+def supplied_sources(key=KEY, timeline=TWO_SEARCHES):
     """{source: (nodes, kind, values in units of the supply)} of every bench source that follows the supply, so the
     netlist and a later alter to another supply are written from the same values."""
     sources = {"vdd_macro": ("vdd 0", "dc", [1]), "vdd_buffers": ("vbuf 0", "dc", [1]), "vse": ("se_src 0", "dc", [1]),
                "vclk": ("gclk_src 0", "pulse", [0, 1, "4.95n", "0.1n", "0.1n", "4.9n", "10n"])}
     for index in range(16):
         first, second = 1 - bit(key, index), bit(key, index)
-        sources[f"vkey{index}"] = (f"key{index}_src 0", "pwl", [0, first, "11n", first, "11.1n", second])
+        change = timeline.key_ns
+        levels = [0, first, f"{change:g}n", first, f"{change + 0.1:g}n", second] if change else [0, second]
+        sources[f"vkey{index}"] = (f"key{index}_src 0", "pwl", levels)
     return sources
 
 
-def source_line(name, key=KEY):
+def source_line(name, key=KEY, timeline=TWO_SEARCHES):
     """The netlist line of a supplied source, its levels written against the parameter vdd."""
-    nodes, kind, values = supplied_sources(key)[name]
+    nodes, kind, values = supplied_sources(key, timeline)[name]
     if kind == "dc":
         return f"{name} {nodes} {{vdd}}"
     if kind == "pulse":
@@ -68,10 +89,10 @@ def at_supply(kind, values, vdd):
     return [value if index % 2 == 0 else f"{value * vdd:.6g}" for index, value in enumerate(values)]
 
 
-def supply_alters(vdd, key=KEY):
+def supply_alters(vdd, key=KEY, timeline=TWO_SEARCHES):
     """Control lines that put every supplied source at vdd."""
     lines = []
-    for name, (_, kind, values) in supplied_sources(key).items():
+    for name, (_, kind, values) in supplied_sources(key, timeline).items():
         levels = " ".join(map(str, at_supply(kind, values, vdd)))
         lines.append(f"alter {name} dc={levels}" if kind == "dc" else f"alter @{name}[{kind}] = [ {levels} ]")
     return lines
@@ -81,20 +102,20 @@ def trim_alters(code, vdd):
     return [f"alter vtrim{index} dc={vdd * bit(code, index):.6g}" for index in range(3)]
 
 
-def circuit(code, key=KEY, words=WORDS):
-    """The array, its search-line drivers, the replica and the phase generator through two searches: the inverted
-    key, so every compare node is recovering, then the key."""
+def circuit(code, key=KEY, words=WORDS, timeline=TWO_SEARCHES, array="cam_array"):
+    """The array, its search-line drivers, the replica and the phase generator through the timeline's searches, the
+    last with the key. array names the subcircuit that holds the words."""
     lines = ["* SUPPLIES", *(source_line(name, key) for name in ("vdd_macro", "vdd_buffers")),
              "* VDDP comes through the header and its decoupling, as in the macro, so its droop reaches the detector.",
              "vhdr_sleep hdr_sleep 0 0", "xpower hdr_sleep vdd vddp 0 power_gate", "",
              "* CLOCK AND COMMAND", "* gclk rises at 5 and 15 ns; se is held high, we and clamp low.",
-             source_line("vclk", key), "xbuf_clk gclk_src 0 0 vbuf vbuf gclk sky130_fd_sc_hd__clkbuf_4",
-             source_line("vse", key), "xbuf_se se_src 0 0 vbuf vbuf se sky130_fd_sc_hd__buf_2",
+             source_line("vclk", key, timeline), "xbuf_clk gclk_src 0 0 vbuf vbuf gclk sky130_fd_sc_hd__clkbuf_4",
+             source_line("vse", key, timeline), "xbuf_se se_src 0 0 vbuf vbuf se sky130_fd_sc_hd__buf_2",
              "* The macro's clk pin and gclk are one node here, as no clock gate stands between them.",
              "xphase gclk gclk se 0 0 lclk wclk pre_n eval wr clr vddp 0 phase_gen", "", "* SEARCH LINES",
              "* The inverted key for the first search, the key from 11 ns for the second."]
     for index in range(16):
-        lines.append(source_line(f"vkey{index}", key))
+        lines.append(source_line(f"vkey{index}", key, timeline))
         lines.append(f"xbuf_key{index} key{index}_src 0 0 vbuf vbuf key{index} sky130_fd_sc_hd__buf_2")
         lines.append(f"xsl{index} key{index} lclk eval 0 sl{index} slb{index} vddp 0 sl_driver")
     lines += ["", "* REPLICA", "xslr 0 lclk eval 0 rsl rslb vddp 0 sl_driver", "crslb rslb 0 15.4f  $ unused line, loaded as a column",
@@ -104,7 +125,7 @@ def circuit(code, key=KEY, words=WORDS):
     bits = " ".join("vddp vddp" for _ in range(16))
     wordlines = " ".join("0" for _ in range(16))
     matches = " ".join(f"match{index}" for index in range(16))
-    lines += ["", "* ARRAY", f"xarray vdd vddp 0 {pairs} {bits} {wordlines} pre_n msen clr 0 {matches} cam_array"]
+    lines += ["", "* ARRAY", f"xarray vdd vddp 0 {pairs} {bits} {wordlines} pre_n msen clr 0 {matches} {array}"]
     lines += [f"cload{index} match{index} 0 10f" for index in range(16)]
     for word, value in enumerate(words):
         for index in range(16):
@@ -121,11 +142,11 @@ def circuit(code, key=KEY, words=WORDS):
     return lines + [".save " + " ".join(saved)]
 
 
-def measures(tag=""):
+def measures(tag="", timeline=TWO_SEARCHES):
     """f and d where msen starts to rise in the second search (a tenth of the supply, before the sense amplifiers
     kick the lines), both below VDDP as the sense bench reads its threshold, and the decisions. Every name carries
     the run's tag, so a measure that fails in one run never leaves a value from another."""
-    window = f"from={WINDOW_NS}n"
+    window = f"from={timeline.window_ns:g}n"
     t = tag
     lines = [f"meas tran vdd_level{t} find v(vdd) at=1n", f"let half{t} = vdd_level{t} / 2",
              f"meas tran t_pre{t} when v(pre_n)=half{t} rise=1 {window}",
@@ -142,43 +163,46 @@ def measures(tag=""):
              f"let x_low{t} = x0_sense{t}",
              *[f"let x_low{t} = min(x_low{t}, x{index}_sense{t})" for index in range(1, 16)],
              f"let vsg_mv{t} = (d_low{t} - x_low{t}) * 1000",
-             f"meas tran miss_out{t} find v(match0) at=19.5n",
-             f"meas tran hit_out{t} find v(match1) at=19.5n",
+             f"meas tran miss_out{t} find v(match0) at={timeline.read_ns:g}n",
+             f"meas tran hit_out{t} find v(match1) at={timeline.read_ns:g}n",
              f"meas tran vddp_level{t} find v(vddp) at=$&t_start{t}",
              f"meas tran vddp_pre_end{t} find v(vddp) at=$&t_pre{t}",
              f"meas tran vddp_low{t} min v(vddp) from=$&t_pre{t} to=$&t_start{t}",
              f"let droop_mv{t} = (vddp_pre_end{t} - vddp_low{t}) * 1000",
              f"let f_mv{t} = (vddp_level{t} - f_low{t}) * 1000", f"let d_mv{t} = (vddp_level{t} - d_low{t}) * 1000",
-             f"let msen_ns{t} = (t_msen{t} - 15n) * 1e9",
+             f"let msen_ns{t} = (t_msen{t} - {timeline.edge_ns:g}n) * 1e9",
              f"let miss_read{t} = miss_out{t} lt half{t}", f"let hit_read{t} = hit_out{t} gt half{t}",
              f"let read{t} = miss_read{t} * hit_read{t}"]
     names = ["f_mv", "d_mv", "msen_ns", "miss_read", "hit_read", "read", "fall_ns", "vsg_mv", "droop_mv"]
     return lines + [f'echo "{name}{t} = $&{name}{t}"' for name in names]
 
 
-def search_deck(code, key=KEY, words=WORDS):
-    """One run of the two searches at the header's corner, trim tied to code."""
-    return "\n".join(circuit(code, key, words) + [".control", STEP, *measures(), ".endc"]) + "\n"
+def search_deck(code, key=KEY, words=WORDS, timeline=TWO_SEARCHES, array="cam_array"):
+    """One run of the searches at the header's corner, trim tied to code."""
+    lines = circuit(code, key, words, timeline, array) + [".control", timeline.step(), *measures(timeline=timeline), ".endc"]
+    return "\n".join(lines) + "\n"
 
 
 def margin_deck(corner_vdd, corner_temp):
     """The whole margin in one run of ngspice, so the array is read in once. Codes from 0 upwards at 25 C and
     1.8 V, as a user trims a part, stopping at the first code that reads correctly; then the corner at the chosen
     code and at the mid code. The choice repeats choose_code for every first correct code."""
-    lines = circuit(MID_CODE) + [".control", "", "* TRIM SEARCH", f"option temp={TRIM_TEMP}", *supply_alters(TRIM_VDD),
-                                 "set found = -1"]
+    step = MARGIN.step()
+    lines = circuit(MID_CODE, timeline=MARGIN) + [".control", "", "* TRIM SEARCH", f"option temp={TRIM_TEMP}",
+                                                 *supply_alters(TRIM_VDD, timeline=MARGIN), "set found = -1"]
     for code in CODES:
-        lines += ["if $found < 0", *trim_alters(code, TRIM_VDD), STEP, *measures(f"_c{code}"),
+        lines += ["if $found < 0", *trim_alters(code, TRIM_VDD), step, *measures(f"_c{code}", MARGIN),
                   f"if read_c{code} > 0", f"set found = {code}", "end", "end"]
     lines += ["", "* CHOSEN CODE", f"set chosen = {max(CODES)}"]
     for first in CODES:
         lines += [f"if $found eq {first}", f"set chosen = {choose_code({first: True})}", "end"]
-    lines += ['echo "chosen_code = $chosen"', "", "* CORNER", f"option temp={corner_temp}", *supply_alters(corner_vdd)]
+    lines += ['echo "chosen_code = $chosen"', "", "* CORNER", f"option temp={corner_temp}",
+              *supply_alters(corner_vdd, timeline=MARGIN)]
     for code in CODES:
         lines += [f"if $chosen eq {code}", *trim_alters(code, corner_vdd), "end"]
-    lines += [STEP, *measures("_corner"), "set wr_singlescale", "set wr_vecnames",
+    lines += [step, *measures("_corner", MARGIN), "set wr_singlescale", "set wr_vecnames",
               "wrdata row_stimulus.txt " + " ".join(f"v({name})" for name in ROW_STIMULUS),
-              *trim_alters(MID_CODE, corner_vdd), STEP, *measures("_mid"), ".endc"]
+              *trim_alters(MID_CODE, corner_vdd), step, *measures("_mid", MARGIN), ".endc"]
     return "\n".join(lines) + "\n"
 
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from margin import KEY, STEP, WINDOW_NS, bit, corner_of, need, run_deck  # noqa: E402
+from margin import KEY, MARGIN, bit, corner_of, need, run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STIMULUS = ROOT / "benches" / "row_stimulus.json"
@@ -65,18 +65,18 @@ def deck(stimulus, vdd, flat):
             lines.append(f".ic v({node}d)={vdd * bit(value, index):g} v({node}db)={vdd * (1 - bit(value, index)):g}")
     lines += [".option reltol=3e-4", ".save v(vddp) v(msen) v(xword0.ml) v(xword1.ml) v(match0) v(match1)"]
 
-    window = f"from={WINDOW_NS}n"
-    lines += [".control", STEP,
+    window = f"from={MARGIN.window_ns:g}n"
+    lines += [".control", MARGIN.step(),
               f"meas tran t_start when v(msen)={vdd / 10:g} rise=1 {window}",
               f"meas tran t_msen when v(msen)={vdd / 2:g} rise=1 {window}",
               "meas tran vddp_level find v(vddp) at=$&t_start",
               "meas tran f_low find v(xword0.ml) at=$&t_start",
               "meas tran d_low find v(xword1.ml) at=$&t_start",
-              "meas tran miss_out find v(match0) at=19.5n",
-              "meas tran hit_out find v(match1) at=19.5n",
+              f"meas tran miss_out find v(match0) at={MARGIN.read_ns:g}n",
+              f"meas tran hit_out find v(match1) at={MARGIN.read_ns:g}n",
               "let f_mv = (vddp_level - f_low) * 1000",
               "let d_mv = (vddp_level - d_low) * 1000",
-              "let msen_ns = (t_msen - 15n) * 1e9",
+              f"let msen_ns = (t_msen - {MARGIN.edge_ns:g}n) * 1e9",
               f"let read = (miss_out lt {vdd / 2:g}) * (hit_out gt {vdd / 2:g})",
               *[f'echo "{name} = $&{name}"' for name in ("f_mv", "d_mv", "msen_ns", "read")], ".endc"]
     return "\n".join(lines) + "\n"

@@ -119,3 +119,26 @@ def test_measures_tag_every_name():
         if line.startswith(("meas ", "let ")):
             name = line.split()[2] if line.startswith("meas") else line.split()[1]
             assert name.endswith("_mid"), line
+
+
+def test_one_search_holds_the_key_from_the_start_and_reads_that_search():
+    deck = margin.search_deck(2, timeline=margin.ONE_SEARCH)
+    second = margin.KEY & 1
+    assert f"vkey0 key0_src 0 pwl(0 {{vdd*{second}}})" in deck
+    assert "tran 20p 10n 0 50p uic" in deck and "tran 20p 20n" not in deck
+    assert "at=9.5n" in deck and "from=2n" in deck and "(t_msen - 5n)" in deck
+    assert "at=19.5n" not in deck and "from=12n" not in deck
+
+
+def test_two_searches_change_the_key_between_them():
+    deck = margin.search_deck(2, timeline=margin.TWO_SEARCHES)
+    first, second = 1 - (margin.KEY & 1), margin.KEY & 1
+    assert f"vkey0 key0_src 0 pwl(0 {{vdd*{first}}} 11n {{vdd*{first}}} 11.1n {{vdd*{second}}})" in deck
+    assert "tran 20p 20n 0 50p uic" in deck and "at=19.5n" in deck and "(t_msen - 15n)" in deck
+
+
+def test_margin_deck_runs_the_margin_timeline_everywhere():
+    deck = margin.margin_deck(1.62, -40)
+    step = margin.MARGIN.step()
+    assert deck.count(step) == len(margin.CODES) + 2
+    assert f"alter @vkey0[pwl] = [ 0 {1.62 * (margin.KEY & 1):.6g} ]" in deck

@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
+import margin  # noqa: E402
 import row  # noqa: E402
 import row_stimulus  # noqa: E402
 
@@ -30,7 +31,7 @@ def test_every_signal_starts_at_zero_and_rises_in_time():
         for name, points in entry["signals"].items():
             times = [time for time, _ in points]
             assert times[0] == 0 and times == sorted(times) and len(set(times)) == len(times), name
-            assert times[-1] >= 19.9, name
+            assert times[-1] >= margin.MARGIN.stop_ns - 0.1, name
 
 
 def test_simplify_keeps_the_corners_of_a_ramp():

@@ -117,6 +117,6 @@ Useful targets besides the two above: `make layout` (the unit row's GDS, which s
 runs of the macro), `make cell-sweep` (pulldown length and compare width), `make blocks` (write
 and power-gate block decks at five corners), `make energy-split` (the energy bench's search by block),
 `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives),
-`make mismatch-200` (the combined mismatch bench at 200 samples; run it alone, each sample holds 2.9 GB),
+`make mismatch-200` (the combined mismatch bench at 200 samples; run it apart from sign-off),
 `make logic-bench`, `make flow-bench`, and `make levels` and `make benches`, which rewrite the generated netlists
 and decks.

@@ -7,22 +7,61 @@ in which all of them vary together.
 
 ## Bench
 
-benches/mismatch.py is a command bench. For each sample it runs the margin bench's search deck once (the array with
-its search-line drivers, the replica with its detector, phase_gen and power_gate, two searches, the second with the
-key) with the kit's mismatch switched on, and reads f, d and msen at the second search. It then runs the sense
-bench's threshold deck for T. The threshold deck runs under a seed moved by a fixed offset. Each deck draws its
-devices' mismatch in netlist order from its seed, so with one seed for both the threshold deck's sense amplifier
-and the search deck's first devices would take the same draws. In two samples with one seed, f and T moved
-together by 12 to 14 mV. The two figures come from different devices in the macro too, so with separate seeds
-their difference has the spread it has in a part.
+benches/mismatch.py is a command bench. For each sample it runs one search deck with the kit's mismatch switched on
+and reads f, d and msen, then runs the sense bench's threshold deck for T. The threshold deck runs under a seed moved
+by a fixed offset. Each deck draws its devices' mismatch in netlist order from its seed, so with one seed for both the
+threshold deck's sense amplifier and the search deck's first devices would take the same draws. In two samples with
+one seed, f and T moved together by 12 to 14 mV. The two figures come from different devices in the macro too, so with
+separate seeds their difference has the spread it has in a part.
+
+The search deck is the margin deck's periphery (the search-line drivers with their key latches, the replica with its
+detector, phase_gen and power_gate) with three rows:
+
+- word 0, the far-end single mismatch, and word 1, the match, each the extracted row;
+- one extracted row with every device width, junction area and perimeter and every wiring capacitor multiplied by
+  14, which stands for the other 14 words on the search lines, pre_n, msen, clr and VDDP. It stores the key with a
+  single mismatch in bit 8, as a loading word does, and its output carries 140 fF.
+
+It runs one search, at 5 ns. Every compare node starts at 0 V and recovers through the 5 ns precharge phase, as it
+does after a search with the inverted key, which the margin deck runs first. The periphery and words 0 and 1 come
+first in the netlist, so they take the same mismatch draws as in the margin deck under the same seed.
 
 - The trim code is 2, the code the whole-macro decks hold. A part whose own trim search picks another code is not
   covered, because the trim search costs up to eight runs of the deck a sample.
-- The deck is the margin deck, with all 16 words, and not a cut-down row. A sample takes about 40 s of CPU and
-  2.9 GB. A deck with two rows and lumped loads for the other 14 would first have to be matched to this one at
-  every corner.
 - The rows run at tt, ss, ff and fs. The detector's worst case in the design review was at ff, T - d is tightest at
   ss and f - T at fs.
+
+### The lighter deck against the margin deck
+
+Until commit 9b53631 the bench ran the margin deck itself: all 16 extracted words and two searches. We compared the
+two by hand runs of both decks on the sign-off header of each corner, with the cells that signoff wrote for commit
+9b53631. Without mismatch:
+
+| Corner | f, margin deck (mV) | f, lighter deck (mV) | d, margin deck (mV) | d, lighter deck (mV) | msen, margin deck (ns) | msen, lighter deck (ns) | VDDP droop, margin deck (mV) | VDDP droop, lighter deck (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 398.87 | 398.83 | 4.39 | 4.55 | 1.3508 | 1.3485 | 8.84 | 9.27 |
+| ss | 264.01 | 264.82 | 5.19 | 5.51 | 2.1921 | 2.1986 | 7.84 | 8.44 |
+| ff | 537.94 | 538.34 | 5.61 | 5.47 | 1.0472 | 1.0461 | 10.56 | 10.90 |
+| fs | 391.03 | 392.12 | 5.95 | 6.06 | 1.6049 | 1.6037 | 5.39 | 5.41 |
+
+With the kit's mismatch on, the same seed gives both decks the same draws on words 0 and 1 and on the periphery:
+
+| Corner, seed | f, margin deck (mV) | f, lighter deck (mV) | d, margin deck (mV) | d, lighter deck (mV) | msen, margin deck (ns) | msen, lighter deck (ns) |
+|---|---|---|---|---|---|---|
+| ss, 1 | 256.56 | 256.84 | 5.55 | 5.88 | 2.1905 | 2.1902 |
+| ss, 2 | 252.70 | 253.59 | 5.59 | 5.94 | 2.1467 | 2.1544 |
+| ss, 3 | 258.76 | 259.06 | 5.05 | 5.42 | 2.1896 | 2.1873 |
+| tt, 1 | 391.05 | 391.34 | 4.82 | 4.82 | 1.3509 | 1.3498 |
+| tt, 2 | 389.06 | 389.44 | 4.81 | 4.84 | 1.3421 | 1.3417 |
+
+f moves by at most 1.1 mV and d by at most 0.4 mV, against sigmas of 13 to 15 mV on f - T and 9 to 11 mV on T - d,
+and msen by at most 8 ps. Both decks read both words correctly in every run. The same runs split the change:
+one search on all 16 words moved f by at most 1.2 mV and d by 0.4 mV from the two searches, and the scaled row moved
+f by at most 0.7 mV and d by 0.4 mV from the 16 words.
+
+With mismatch, the lighter deck took 26 s of CPU at ss, where the margin deck took 82 s (18 s reading in and 63 s of
+transient). At fs it read in in 5.7 s and held 1.3 GB, against 2.9 GB. The threshold deck took 23 s at ss. These are
+hand runs, with up to five simulations at once on eight cores.
 
 ## Results
 

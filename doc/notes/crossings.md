@@ -18,6 +18,32 @@ sequencer is digital and has its own slow and fast timing in the flow.
 
 ## Results
 
+### On the drawn row
+
+One run of `make crossings` at commit 9b53631, with the extracted row in every word of the margin deck and in the
+sense bench, two simulations at a time (13.5 minutes, 27 minutes of CPU). No row failed and no block stopped working.
+
+| Figure | ff_low_supply | ss_high_supply | ss_passives_low | ff_passives_high | Row |
+|---|---|---|---|---|---|
+| margin_mv | 359.0 | 435.6 | 258.6 | 532.7 | at least 150 |
+| f - T (mV) | 181.7 | 229.7 | 148.5 | 280.7 | at least 75 |
+| T - d (mV) | 177.3 | 205.9 | 110.1 | 252.1 | at least 75 |
+| trim code | 2 | 2 | 2 | 2 | exactly 2 |
+| sense threshold (mV) | 180.5 | 211.6 | 115.4 | 257.4 | none |
+| msen after gclk (ns) | 1.403 | 1.312 | 2.192 | 1.047 | none |
+| guard, worst of four (mV) | 411 | 341 | 341 | 411 | at least 150 |
+| write, WL to the cell flipping (ns) | 0.35 | 0.32 | 0.52 | 0.25 | none, 0 errors |
+| power gate peak wake current (mA) | 11.0 | 21.0 | 10.6 | 18.6 | none |
+| power gate block, VDDP short of VDD 5 ns after wake (%) | 24.4 | 1.1 | 29.3 | 1.4 | none |
+
+ss_passives_low is the tightest crossing and sits within 0.2 mV of the locked ss corner on every sensing figure
+(margin 258.8 mV, f - T 148.6 mV and T - d 110.2 mV in the clean-clone run of commit 37aef67), so the low resistor
+and capacitor corner hardly moves the drawn row. The guard, write and power gate decks have no drawn block, and
+they gave the same figures as the schematic run below. The power gate's wake peak of 21.0 mA at ss_high_supply
+stays above the plan's 20 mA and stays in signoff/pending.
+
+### On the schematic
+
 One run of `make crossings` at commit d8e2b6c, all on the schematic. No row failed and no block stopped working.
 
 | Figure | ff_low_supply | ss_high_supply | ss_passives_low | ff_passives_high | Row |

@@ -64,3 +64,72 @@ gave f - T of 246 mV and T - d of 119 mV as mean less three sigma (its rows ask 
 
 - Each decision pulls a matched line down by about 0.3 V after the latch has resolved, because of the kick. The line is restored in the next precharge, which costs about 0.2 pJ a search over 16 lines.
 - The line at the sense bench is about 24 fF with the amplifier's input, below the 25 to 30 fF assumed for the row.
+
+## A cheaper threshold deck
+
+The sense bench's deck (benches/sense.sp) is also the threshold run of the margin, model and combined mismatch
+benches, and the combined mismatch bench runs it once for each of its 120 samples. We shortened it without
+changing the method, the solver settings or the final bracket.
+
+- The ones in the cells and the cleared hold latch are initial conditions in place of the word-line write and the
+  clear. The operating point is then the precharged line itself, and pre_n rises at 0.1 ns instead of 2.0 ns.
+- The injection, the fall read, msen and the decision read keep their times after pre_n, so the decision is still
+  read 0.998 ns after msen starts to rise. A transient is 2.1 ns long instead of 4 ns.
+- The initial conditions name the extracted row's flat nodes (xrow.xbit0_d), so the deck runs on the drawn row
+  only. A run on the schematic row stops at those lines.
+- The two end checks are gone. The bisection runs 10 times from the middle of the same 0 to 0.6 V range, which
+  ends on the same 0.59 mV bracket of the injected level, and the deck quits with status 1 unless it saw both a
+  match and a mismatch. Hand runs with the range cut to 0 to 0.05 V and to 0.55 to 0.6 V at tt quit with status 1.
+
+Nominal thresholds, from hand copies of the run.sp that `signoff sim signoff/cam16x16.toml sense` wrote at each
+corner, with MC_MM_SWITCH=0, on the cells of commit 9b53631:
+
+| Corner | Old deck (mV) | New deck (mV) | New less old (mV) |
+|---|---|---|---|
+| tt | 195.979 | 195.979 | 0.000 |
+| ss | 115.389 | 115.389 | 0.000 |
+| ff | 257.403 | 257.402 | -0.001 |
+| fs | 153.412 | 145.481 | -7.931 |
+| sf | 238.221 | 238.054 | -0.167 |
+
+The fs figure moved because the old deck's start was not the same at every corner. Its operating point left the
+cells at about half the supply at fs and sf (d and db both at 0.83 V at fs, 0.71 V at sf), and the write then
+charged the compare nodes from 0.1 V through the low-Vt pass devices. At msen they were still near
+1.0 V and held by sl, where their DC level is 1.39 V. At tt, ss and ff the operating point already held the ones,
+and the compare nodes sat at their DC level as they do now. The compare nodes load the line through the pulldown
+gates, so their state changes the kick that the line takes against the reference when msen fires. Charged from
+0 V 2 ns before msen in all five corners, they gave 197.00, 116.04, 259.03, 153.66 and 238.22 mV at tt, ss, ff, fs
+and sf. We kept the DC level, which is one state at every corner and agrees with the old deck where its operating
+point held the ones.
+
+Mismatch, 30 samples at tt (`signoff sim signoff/cam16x16.toml sense --corner tt -j 2`, the old deck through a copy
+of the configuration that names it):
+
+| Deck | Mean (mV) | Sigma (mV) | CPU time of the 30 runs (min) |
+|---|---|---|---|
+| old | 194.10 | 11.27 | 16.9 |
+| new | 194.09 | 11.26 | 6.6 |
+
+Sample by sample, 28 thresholds agree within 0.002 mV and two moved by 0.19 and 0.25 mV. One run at ss took 28.3
+and 35.8 s of CPU time with the old deck (10,212 accepted time points) and 10.1, 11.7 and 12.7 s with the new one
+(4,530 points), on a machine shared with other runs. The combined mismatch bench at tt with 2 samples ran the new
+deck through its own runner and printed a threshold for both.
+
+### The decision read is not settled at ss
+
+Near the threshold at ss, the latch resolves slowly and match is still rising when it is read. In the old deck's
+last two match decisions at ss, match crossed half the supply 0.942 and 0.946 ns after msen's midpoint, and the
+read comes 0.946 ns after it. The figure is therefore the largest fall that still gives a match within that time,
+and it rises with a later read (the new deck's timeline, read time counted from the start of msen's rise):
+
+| Read after msen (ns) | Threshold at ss (mV) | Threshold at tt (mV) |
+|---|---|---|
+| 1.0 | 115.4 | 196.0 |
+| 1.5 | 134.3 | not run |
+| 2.0 | 138.8 | 198.5 |
+| 3.0 | 141.4 | not run |
+
+In a run with the 3 ns read and its waveforms saved, the hold latch of the last trials at ss had still not
+settled at the read, so even that figure falls short of the latch's eventual decision. The deck keeps the old read
+time, so it measures what the old one did. Whether T for the margin rows should be the 1 ns figure or the latch's
+eventual decision has not been settled.

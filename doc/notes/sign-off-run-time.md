@@ -19,7 +19,8 @@ read-in and the operating point.
 - The decks that start awake (function, delay, energy) and the array decks start from their initial conditions
   without an operating point (uic), with the supplies at their level from the first time point. The reset and
   the first cycles settle every node before a check. msen then has an extra rising edge while the replica powers
-  up, so the margin deck measures every time from 12 ns on, in the second search. The margin deck at ff gave
+  up, so the margin deck measured every time from 12 ns on, in the second search (it now runs one search and
+  measures from 2 ns, below). The margin deck at ff gave
   f = 350.4 mV with uic and 349.9 mV with the operating point, d and the guard agreed to 0.01 mV, and the fall
   time to 0.2 ps.
 - The decks that start asleep (wake, retention) keep the operating point. Without it the sequencer's flops start
@@ -73,3 +74,24 @@ sim` at 85884b9), where the operating-point start had taken 1,130 s and given 21
 The clean-clone run of `.ci/run` at commit c42a5fa took 45.5 minutes on eight cores and 218 minutes of CPU time.
 The function deck is the longest single run, at 490 to 620 s a corner with its 0.1 ns step limit, and the combined
 mismatch bench's 120 samples take about half of the CPU time. The specification's 30-minute aim is not reached.
+
+## The combined mismatch sample
+
+The clean-clone run of commit 37aef67 spent about 9,900 s of its 341 CPU minutes in the combined mismatch bench's 120
+samples, and the machine of the later runs is about 1.5 times slower (the setup and hold deck at tt took 294 s here
+against 181 s there, with the same 1,248 time points). We took one sample at ss apart with ngspice's rusage, in hand
+copies of the decks that `signoff sim` wrote for commit 9b53631:
+
+| Part of one sample at ss | CPU (s) |
+|---|---|
+| search deck, reading in | 18 |
+| search deck, transient (two searches, 499 time points) | 63 |
+| threshold deck (12 transients, 10,212 time points) | 23 |
+
+The search deck is now lighter (note on the combined mismatch): one search instead of two, and words 0 and 1 with
+one scaled row standing for the other 14 words. At ss with mismatch it takes 26 s of CPU and 1.3 GB, with f, d and
+msen within 1.1 mV, 0.4 mV and 8 ps of the full deck at every corner tried. The margin bench runs its trim search,
+corner and mid-code runs with the same single search on all 16 words, which halves its transients.
+
+Solver settings were not changed. A longer step limit saved only 14% on the setup and hold deck and moved the
+retention current by 7% (note on solver accuracy).

@@ -29,3 +29,36 @@ not shown.
   later than in runs at reltol 1e-4 with trap or gear, which agreed within 10 ps (hand runs of the first cut).
 - The function, wake, energy and retention decks keep reltol 1e-3 and their 0.1 ns limit, which the 50 ps row
   above shows to be within 10 ps of converged on the search deck.
+
+## Larger step limits on the whole-macro decks
+
+We tried looser step limits on two whole-macro decks to cut sign-off's CPU time, with hand copies of the decks that
+`signoff sim` wrote for commit 9b53631. Neither change was kept.
+
+Setup and hold deck, ss models at -40 C, but at 1.8 V (the hand copy kept the typical supply):
+
+| Step limit | reltol | CPU (s) | Accepted time points | Iterations | msen after the four search edges (ns) | reopen_ns | Errors |
+|---|---|---|---|---|---|---|---|
+| 0.1 ns | 1e-3 | 349 | 1,245 | 6,920 | 1.6537, 1.6554, 1.6561, 1.6559 | 0.211 | 0 |
+| 0.25 ns | 1e-3 | 300 | 948 | 6,089 | 1.6535, 1.6621, 1.6703, 1.6594 | 0.210 | 0 |
+| 0.5 ns | 1e-3 | 303 | 881 | 5,918 | 1.6534, 1.6621, 1.6703, 1.6593 | 0.210 | 0 |
+| 0.1 ns | 1e-4 | 659 | 2,589 | 14,148 | 1.6315, 1.6283, 1.6288, 1.6284 | 0.130 | 0 |
+
+A longer step saves only 14%, because the iterations, not the time points, set the cost. The table also shows that
+the decks' own setting (0.1 ns, reltol 1e-3) is not within 10 ps of a reltol 1e-4 run on this deck: msen comes 22 to
+28 ps later, and the latches' reopening 80 ps later. No decision differs. The setup and hold figures that the rows
+hold moved by under 1 ps. We have not rerun this at 1.62 V.
+
+Retention deck at ff, both runs of the deck (VDDP from 0 V and from 0.9 V):
+
+| Step limit | reltol | CPU (s) | Current, VDDP from 0 V (uA) | Current, VDDP from 0.9 V (uA) |
+|---|---|---|---|---|
+| 0.1 ns | 1e-3 | 1,061 | 0.856 | 0.961 |
+| 0.5 ns | 1e-3 | 533 | 0.852 | 1.029 |
+| 1 ns | 1e-3 | 479 | 1.704 | 1.888 |
+| 1 ns | 1e-4 | 652 | 0.927 | 1.139 |
+
+A 0.5 ns limit halves the time but moves the current from VDDP at 0.9 V by 7%, and a 1 ns limit doubles the
+current, so the deck keeps 0.1 ns. The 0.1 ns row is a `signoff sim` run and the others
+hand copies of its deck, all four at once, times from ngspice's rusage. An earlier hand run with 1 ns had given the same current (note on sign-off run
+time), on a circuit before the drawn row. Every figure here is far below the 5 uA row.
