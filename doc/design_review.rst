@@ -368,8 +368,68 @@ The reviewer found no fault in the search delay at ss (2.740 ns with 260 ps to s
 2.74 ns of 5 ns), and the chain's own mismatch (22.6 ps sigma at ss, about 2 mV on f against f's 10.7 mV). Not run
 in the reading: mismatch at tt, ff and fs, delay at the crossings, and the function bench at the other corners.
 
+Review of the drawn row
+-----------------------
+
+A reading of the drawn row (its netlists, benches, configurations, notes and layout pictures at commit 9b53631 and a
+clean-clone CI run) gave cases R25 to R28. R25 (the trim's range) and R27 (the search energy) are still open and stand
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R25
+     - Trim codes 0 to 7 move msen by about 40 ps, against msen's own sigma of 81 ps at ss, so the trim can't
+       correct a replica that is off.
+     - serious
+     - Open, with the model's work on trim.
+     - listed in signoff/pending (trim_range)
+   * - R26
+     - Sign-off does not fit a machine with two cores: 341 minutes of CPU at commit 37aef67, about 1.5 times that
+       on the slower machines of the same kind, 9,900 s of it in the combined mismatch bench.
+     - serious
+     - One mismatch sample at ss spent 18 s reading in, 63 s in its search transient and 23 s in the threshold
+       deck. The sample now searches once on words 0 and 1 and one extracted row scaled by 14 for the other words
+       (f, d and msen within 1.1 mV, 0.4 mV and 8 ps of the full deck, sample by sample under the same seeds), and
+       the threshold deck starts from its precharged line without its two end checks (same thresholds at tt, ss
+       and ff, 7.9 mV lower at fs, where the old start left the cells metastable). The margin deck searches once.
+       Sign-off runs as many simulations as the process's cores and the memory allow. No solver setting changed:
+       longer step limits saved 14% on the setup and hold deck and moved the retention current by 7%. The setup
+       and hold bench was not shortened, because each of its cycles carries a check. The clean-clone check took
+       403 minutes of CPU, over the 200-minute aim, and ci_time_aim stays in signoff/pending.
+     - run time table below; doc/notes/sign-off-run-time.md, doc/notes/combined-mismatch.md,
+       doc/notes/solver-accuracy.md, doc/notes/sense-threshold.md
+   * - R27
+     - Search energy 9.17 pJ at tt with the extracted row against 8 pJ.
+     - serious
+     - Open.
+     - listed in signoff/pending (search_energy_pj, energy_room)
+   * - R28
+     - The crossings and the 200-sample combined mismatch had not run on the drawn row.
+     - minor
+     - Both ran. At the crossings every row held, ss_passives_low the tightest (margin 258.6 mV, T - d 110.1 mV).
+       The 200 samples at ss gave f - T of 105.1 mV and T - d of 72.4 mV as mean less three sigma, the latter below
+       the 75 mV of the 30-sample row, with no wrong read. That miss stands in signoff/pending.
+     - make crossings (doc/notes/crossings.md); make mismatch-200 (doc/notes/combined-mismatch.md)
+
 Run time
 --------
+
+The clean-clone `.ci/run` of commit c34301d (empty HOME, five simulations at a time on eight cores) took 82.6
+minutes and 403 minutes of CPU (396 user, 7 system), on a machine about 1.5 times slower than the one of the table
+below. Each bench's time, from the file times of its run folders (one simulation a folder, so close to its CPU time):
+function 8,088 s, wake 5,161 s, combined mismatch 4,412 s for 120 samples (37 s a sample), setup and hold 1,776 s,
+model 1,308 s, retention 1,253 s, delay 999 s, margin 775 s, sense 317 s for 30 samples, energy 190 s, flow 143 s,
+guard 9 s. The whole-macro decks now take 17,500 s of the 24,400 s, so the 200-minute aim can't be met without
+cutting what they check, and ci_time_aim stays in signoff/pending.
+
+Earlier table, commit 37aef67:
 
 Wall time of each whole-macro run in the sign-off run of `make check` on a clean clone of commit 37aef67 (five runs
 at a time on eight cores, the extracted row in every word), from ngspice's rusage: the time in all, the part spent

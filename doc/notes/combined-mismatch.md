@@ -101,9 +101,31 @@ about 6,400 s of wall time in all, five at a time on eight cores.
 ## 200 samples
 
 `make mismatch-200` runs 200 samples at one corner, ss unless MISMATCH_CORNERS names others. A first start beside a
-sign-off run made the machine run out of memory (note on the memory of whole-macro runs) and was stopped. The run
-at ss on its own at commit 5b225e9 (schematic rows), five samples at a time, gave the figures below. It has not
-been run on the drawn row.
+sign-off run made the machine run out of memory (note on the memory of whole-macro runs) and was stopped.
+
+### On the drawn row
+
+The run at ss at commit c34301d, with the lighter search deck and the shortened threshold deck, seven samples at a
+time on eight cores (21.4 minutes, 139 minutes of CPU), failed the T - d row:
+
+| Figure | Mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Range of the 200 samples (mV) | Row |
+|---|---|---|---|---|---|
+| f - T | 151.6 | 15.5 | 105.1 | 110.1 to 192.0 | at least 75 |
+| T - d | 108.8 | 12.1 | 72.4 | 78.4 to 137.3 | at least 75, missed |
+| T | 114.3 | 12.2 | | 83.8 to 142.6 | |
+| f | 265.9 | 9.4 | | 238.2 to 289.0 | |
+| d | 5.6 | 0.2 | | 5.0 to 6.1 | |
+| msen after gclk (ns) | 2.200 | 0.085 | | 1.997 to 2.434 | |
+
+Wrong reads over the 200 samples: 0, and no sample had T - d below 75 mV. The sigma of T - d is almost all the
+threshold's own, and 200 samples give 12.1 mV where the 30 of the sign-off row gave 9.0 mV (same seeds for the first
+30), so the 30-sample row at ss, 85.3 mV in a `signoff sim` run just before commit 9656630, overstates the room. The miss stands in
+signoff/pending. The threshold's sigma also depends on when the decision is read (note on the sense threshold),
+and moving T down would trade f - T, which has 30 mV to spare here, for T - d.
+
+### On the schematic
+
+The run at ss on its own at commit 5b225e9 (schematic rows), five samples at a time:
 
 | Figure | Mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Range of the 200 samples (mV) | Row |
 |---|---|---|---|---|---|
