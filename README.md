@@ -81,7 +81,7 @@ logic bench; the match-line pulldown drawn without its high-Vt marker, caught by
 The clean-clone check of commit c34301d (`.ci/run` with an empty HOME, eight cores, on a machine about 1.5 times
 slower than that of commit 37aef67) took 82.6 minutes and 403 minutes of CPU, over the 200 minutes that a two-core
 machine needs, with `signoff run` ending SIGNOFF OPEN on cam16x16 (only the search energy failing) and SIGNOFF PASS on
-cam_row. The combined mismatch sample now costs 37 s instead of about 130 s there (the note on the combined mismatch).
+cam_row. The combined mismatch sample now costs 37 s of CPU, against 105 s for one sample at ss before (the note on the combined mismatch).
 The open items, which CI prints from signoff/pending, are the search energy, the model's own timing and its fault,
 the trim's small range, a wake current budget at one crossing and the 30-minute aim for CI.
 
