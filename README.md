@@ -78,7 +78,10 @@ gives with their runs.
 
 The planted faults (standard-Vt compare devices, caught by the guard bench; ready held low in WAKE, caught by the
 logic bench; the match-line pulldown drawn without its high-Vt marker, caught by LVS) were caught in the same run.
-The clean-clone check of commit c34301d (`.ci/run` with an empty HOME, eight cores, on a machine about 1.5 times
+The table was not rewritten from the later run below. Since commit 37aef67 the margin deck searches once (margins
+within 1 mV), the combined mismatch bench runs a lighter deck, and the threshold deck starts from its precharged
+line, which gives a threshold 7.9 mV lower at fs and the same elsewhere (notes on the combined mismatch and the sense
+threshold). The clean-clone check of commit c34301d (`.ci/run` with an empty HOME, eight cores, on a machine about 1.5 times
 slower than that of commit 37aef67) took 82.6 minutes and 403 minutes of CPU, over the 200 minutes that a two-core
 machine needs, with `signoff run` ending SIGNOFF OPEN on cam16x16 (only the search energy failing) and SIGNOFF PASS on
 cam_row. The combined mismatch sample now costs 37 s of CPU, against 105 s for one sample at ss before (the note on the combined mismatch).
