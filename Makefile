@@ -14,6 +14,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; gib = os.sysconf('SC_PAGE_SIZE') * os.s
 all: levels benches cam-seq layout function
 
 include mk/logic.mk
+include mk/datasheet.mk
 
 # GENERATED NETLISTS AND DECKS
 # Both are committed; these targets rewrite them from their generators.

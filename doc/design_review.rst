@@ -151,7 +151,7 @@ Review of the first cut
 -----------------------
 
 A reading of the first cut (its netlists, benches, configuration, a clean-clone run and hand runs at ss) gave cases
-R14 to R24. R22 belongs to the model and is still open.
+R14 to R24.
 
 .. list-table::
    :header-rows: 1
@@ -222,8 +222,8 @@ R14 to R24. R22 belongs to the model and is still open.
    * - R22
      - The model takes its timing from the run it is compared with.
      - serious
-     - Open, with the model's own work.
-     - listed in signoff/pending
+     - The model's timing comes from block runs of the periphery and the replica (section on the model below).
+     - model bench, row model_margin_error_pct; doc/notes/model.md
    * - R23
      - Sign-off cost about 20,000 s of CPU.
      - serious
@@ -417,6 +417,18 @@ in signoff/pending.
        The 200 samples at ss gave f - T of 105.1 mV and T - d of 72.4 mV as mean less three sigma, the latter below
        the 75 mV of the 30-sample row, with no wrong read. That miss stands in signoff/pending.
      - make crossings (doc/notes/crossings.md); make mismatch-200 (doc/notes/combined-mismatch.md)
+
+Model with its own timing
+-------------------------
+
+R22 (the model took t_pre, t_mismatch and t_msen from the transistor run that it is compared with) is closed. The
+model bench now gets pre_n's release and the compare node's fall from a periphery block run, msen from the replica
+line's current and capacitance at every trim code and the detector's trip, lag and delay, and compares with a
+separate one-search run of the lighter array. `signoff sim signoff/cam16x16.toml model` on the worktree of commit
+0f2fb15 gave margin errors of 4.23% (tt), 6.42% (ss), 2.13% (ff), 5.14% (fs) and 5.39% (sf), with the model's msen
+within 122 ps of the transistors' and the trim rule picking code 2 by the model at every corner (note on the
+match-line model). The planted fault that doubles the replica's trim unit moves the model's trim unit from 3.885 to
+6.021 fF at tt, past the row model_trim_unit_ff.
 
 Run time
 --------

@@ -21,3 +21,8 @@ logic-bench: $(CAM_SEQ_DIR)/cam_seq_syn.v
 
 flow-bench:
 	@$(PYTHON) scripts/flow_bench.py
+
+# BEHAVIOURAL MODEL
+.PHONY: behavioural-check
+behavioural-check:
+	@$(PYTHON) scripts/behavioural_check.py

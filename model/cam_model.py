@@ -125,3 +125,95 @@ def error_pct(model, reference):
     if reference == 0:
         raise ModelError("the reference margin is zero")
     return 100 * abs(model - reference) / abs(reference)
+
+
+# REPLICA AND SENSE ENABLE
+
+@dataclass
+class Replica:
+    current: Table  # A against the replica line, six pulldowns on and the rest matched
+    cap: Table  # F against the replica line at one trim code
+    v_compare: float  # V, replica line when its compare nodes fall
+
+
+@dataclass
+class Detector:
+    vddp: float  # V, the supply that the mirror and its reference run on
+    trip_drop: float  # V below VDDP that the detector's input must reach, slowly
+    lag: float  # s, first-order lag of the detector behind the line
+    delay: Table  # s from trip_n to the msen mid point, against the line's falling slope (V/s)
+
+
+def ramp_trip(drop, slope, lag):
+    """The static trip drop that a detector with this lag needs, to trip when a line falling at slope (V/s) from
+    the top has dropped by drop (V)."""
+    elapsed = drop / slope
+    return slope * (elapsed - lag * (1 - math.exp(-elapsed / lag)))
+
+
+def fit_detector(ramps, vddp, delays, lags=None):
+    """A Detector from forced ramps [(slope V/s, drop at trip_n V)]: the lag that makes the ramps agree best on one
+    static trip drop, and their mean static drop. delays: [(slope, s)]."""
+    if len(ramps) < 2:
+        raise ModelError("the detector needs at least two ramps")
+    if any(slope <= 0 or drop <= 0 for slope, drop in ramps):
+        raise ModelError(f"a ramp without a fall: {ramps}")
+    lags = lags or [index * 1e-12 for index in range(1, 1001)]
+
+    def spread(lag):
+        drops = [ramp_trip(drop, slope, lag) for slope, drop in ramps]
+        mean = sum(drops) / len(drops)
+        return sum((value - mean) ** 2 for value in drops), mean
+
+    best = min(lags, key=lambda lag: spread(lag)[0])
+    return Detector(vddp=vddp, trip_drop=spread(best)[1], lag=best, delay=Table(delays, "detector delay"))
+
+
+def sense_time(replica, detector, t_compare, limit=3e-9, steps=STEPS):
+    """(t_msen, line slope at the trip) for a replica line that starts falling at t_compare (s). The line and the
+    detector's lagging copy of it are integrated until the copy has dropped by the trip drop, and the detector's
+    delay at the line's slope there follows."""
+    step = limit / steps
+
+    # A lag shorter than the step is taken as none, which keeps the copy's equation stable.
+    def slopes(state):
+        volts, seen = state
+        line = -replica.current(volts) / replica.cap(volts)
+        return line, line if detector.lag < step else (volts - seen) / detector.lag
+
+    state = (replica.v_compare, replica.v_compare)
+    for index in range(steps):
+        k1 = slopes(state)
+        k2 = slopes(tuple(value + step * rate / 2 for value, rate in zip(state, k1)))
+        k3 = slopes(tuple(value + step * rate / 2 for value, rate in zip(state, k2)))
+        k4 = slopes(tuple(value + step * rate for value, rate in zip(state, k3)))
+        after = tuple(value + step * (a + 2 * b + 2 * c + d) / 6 for value, a, b, c, d in zip(state, k1, k2, k3, k4))
+        level = detector.vddp - detector.trip_drop
+        if after[1] <= level:
+            share = (state[1] - level) / (state[1] - after[1]) if state[1] != after[1] else 1.0
+            rate = (state[0] - after[0]) / step
+            return t_compare + (index + share) * step + detector.delay(rate), rate
+        state = after
+    raise ModelError(f"the replica line does not reach the detector's trip within {limit * 1e9:g} ns")
+
+
+def slope_at(line, timing, mismatched, step=5e-12):
+    """dV/dt (V/s, positive falling) of f or d at msen, from two evaluations around it."""
+    early = Timing(timing.t_pre, timing.t_mismatch, max(timing.t_mismatch, timing.t_msen - step))
+    late = Timing(timing.t_pre, timing.t_mismatch, timing.t_msen + step)
+    figure = fall if mismatched else droop
+    return (figure(line, late) - figure(line, early)) / (late.t_msen - early.t_msen)
+
+
+def combined_sigma(sense_sigma, trip_sigma, trip_slope, line_slope):
+    """V: the sense amplifier's offset and the detector's trip offset, carried through msen onto a line that moves at
+    line_slope, added in quadrature."""
+    if trip_slope <= 0:
+        raise ModelError("the replica line is not falling at the trip")
+    timing_sigma = trip_sigma / trip_slope
+    return math.hypot(sense_sigma, line_slope * timing_sigma)
+
+
+def reads(fall_volts, droop_volts, threshold):
+    """True where the one-mismatch line reads as a miss and the matched line as a hit."""
+    return fall_volts > threshold > droop_volts

@@ -114,3 +114,15 @@ def test_function_deck_strobes_every_search_at_3_ns():
     deck = benches.function_deck()
     assert deck.count("let strobe = ") == 26
     assert 'echo "errors_3ns = $&errors_3ns"' in deck
+
+
+def test_wake_searches_match_every_word_once_with_both_levels_in_every_bit():
+    words = benches.wake_words()
+    keys = [words[4], words[5]]
+    vectors = [benches.match_vector(words, key) for key in keys]
+    assert vectors[0] | vectors[1] == 0xFFFF and vectors[0] & vectors[1] == 0
+    for index in range(16):
+        assert {(word >> index) & 1 for word in words} == {0, 1}
+    deck = benches.wake_deck()
+    wake = [line for line in deck.splitlines() if line.startswith("meas tran s") and "_0 find" in line]
+    assert len(wake) == 4  # two searches, the write with a search and the idle cycle

@@ -123,3 +123,72 @@ def test_error_pct_in_both_orders():
 def test_error_pct_refuses_bad_margins(model, reference):
     with pytest.raises(cam_model.ModelError):
         cam_model.error_pct(model, reference)
+
+
+# REPLICA AND DETECTOR
+
+def detector(drop=0.2, lag=1e-15, delay=0.5 * NS, vddp=1.8):
+    return cam_model.Detector(vddp=vddp, trip_drop=drop, lag=lag,
+                              delay=cam_model.Table([(1e8, delay), (1e10, delay)], "delay"))
+
+
+def test_sense_time_of_a_constant_current():
+    # 60 uA into 30 fF is 2 V/ns, so a 200 mV trip takes 0.1 ns, and 0.5 ns of delay follows
+    replica = cam_model.Replica(current=flat(60 * UA), cap=flat(30 * FF), v_compare=1.8)
+    t_msen, slope = cam_model.sense_time(replica, detector(), 5 * NS)
+    assert t_msen == pytest.approx(5.6 * NS, abs=2e-12)
+    assert slope == pytest.approx(2e9, rel=1e-6)
+    doubled = cam_model.Replica(current=flat(60 * UA), cap=flat(60 * FF), v_compare=1.8)
+    assert cam_model.sense_time(doubled, detector(), 5 * NS)[0] == pytest.approx(5.7 * NS, abs=2e-12)
+
+
+def test_a_lagging_detector_trips_later():
+    replica = cam_model.Replica(current=flat(60 * UA), cap=flat(30 * FF), v_compare=1.8)
+    # the copy of a 2 V/ns ramp seen through 0.3 ns has dropped 0.6 V when t - 0.3 (1 - exp(-t / 0.3)) = 0.3 ns,
+    # at t = 0.5524 ns, against 0.3 ns with no lag
+    t_msen, _ = cam_model.sense_time(replica, detector(lag=0.3 * NS, drop=0.6), 5 * NS)
+    assert t_msen == pytest.approx(6.0524 * NS, abs=2e-12)
+
+
+def test_a_line_that_never_trips_fails():
+    replica = cam_model.Replica(current=flat(0.0), cap=flat(30 * FF), v_compare=1.8)
+    with pytest.raises(cam_model.ModelError):
+        cam_model.sense_time(replica, detector(), 5 * NS)
+
+
+def test_fit_detector_finds_the_lag():
+    lag, drop = 0.25 * NS, 0.18
+    ramps = []
+    for slope in (0.1e9, 1e9, 3e9):
+        # the line's drop where a lagging copy has dropped by `drop`, by bisection
+        low, high = 0.0, 2.0
+        for _ in range(80):
+            middle = (low + high) / 2
+            low, high = (middle, high) if cam_model.ramp_trip(middle, slope, lag) < drop else (low, middle)
+        ramps.append((slope, low))
+    fitted = cam_model.fit_detector(ramps, 1.8, [(1e9, 0.5 * NS), (3e9, 0.5 * NS)])
+    assert fitted.lag == pytest.approx(lag, abs=2e-12)
+    assert fitted.trip_drop == pytest.approx(drop, abs=1e-3)
+
+
+@pytest.mark.parametrize("ramps", [[(1e9, 0.3)], [(1e9, 0.3), (0.0, 0.2)], [(1e9, 0.3), (3e9, -0.1)]])
+def test_fit_detector_refuses_bad_ramps(ramps):
+    with pytest.raises(cam_model.ModelError):
+        cam_model.fit_detector(ramps, 1.8, [(1e9, 0.5 * NS), (3e9, 0.5 * NS)])
+
+
+# SENSE OFFSET
+
+def test_combined_sigma():
+    # 24 mV of trip at 2 V/ns is 12 ps; a line falling 1 V/ns moves 12 mV in it, with 5 mV of threshold 13 mV
+    assert cam_model.combined_sigma(0.005, 0.024, 2e9, 1e9) == pytest.approx(0.013)
+    assert cam_model.combined_sigma(0.005, 0.024, 2e9, 0.0) == pytest.approx(0.005)
+    with pytest.raises(cam_model.ModelError):
+        cam_model.combined_sigma(0.005, 0.024, 0.0, 1e9)
+
+
+def test_reads_in_both_orders():
+    assert cam_model.reads(0.3, 0.05, 0.15)
+    assert not cam_model.reads(0.05, 0.3, 0.15)
+    assert not cam_model.reads(0.1, 0.05, 0.15)
+    assert not cam_model.reads(0.3, 0.2, 0.15)

@@ -81,6 +81,51 @@ The retention current is the macro's own VDD current. In sleep the clk pin still
 unpowered VDDP (the input latch clock and the phase gates), which at 100 MHz and 1.98 V costs the clock's driver
 about 3 uA more (a hand deck of the early latch clock's review; not simulated in sign-off).
 
+## Plots
+
+`make datasheet-plots` draws these from a fresh `signoff sim` run of the margin bench at the five corners, with the
+extracted row in every word and the periphery from its schematics.
+
+![One search at ss](plot_search_ss.png)
+
+One search at ss (1.62 V, -40 C) at trim code 2: the match lines of the matched word and of the word with one
+mismatch at the far end of its line, VDDP and msen. The dotted line marks where msen reaches a tenth of the supply,
+where the margin is read. The lines are 259 mV apart there, against the 258.58 mV of the margin bench. After msen the
+sense amplifiers pull both lines further down. Run on the worktree of commit 0f2fb15.
+
+![Margin by corner](plot_margin_corners.png)
+
+The margin after trim and at the mid code at each corner (same run), against the 150 mV limit:
+
+| Corner | Supply, temperature | Margin after trim (mV) | Margin at the mid code (mV) |
+|---|---|---|---|
+| tt | 1.8 V, 25 C | 393.65 | 395.98 |
+| ss | 1.62 V, -40 C | 258.58 | 260.58 |
+| ff | 1.98 V, 85 C | 532.29 | 533.78 |
+| fs | 1.62 V, 85 C | 386.12 | 387.62 |
+| sf | 1.98 V, -40 C | 420.41 | 423.43 |
+
+The energy split is not plotted yet, because `make energy-split` read one search vector wrong on the same worktree.
+
+## Behavioural model
+
+rtl/cam16x16_model.sv is a cycle-accurate model of the macro at its pins for simulation of the chip around it. It
+contains the macro's own sequencer RTL (cam_seq), so reset, sleep, wake, ready and the clock gate behave as in the
+netlist, and it models the array and the match outputs as follows.
+
+| Cycle | Model |
+|---|---|
+| write (we) | wdata is stored at addr, and match keeps its vector |
+| search (se, no we) | match[w] is 1 where word w equals key |
+| search with a write | the write is done and match is cleared |
+| idle | match keeps its vector |
+| reset, sleep, wake edge | no command is taken, match is held low, the stored words are kept |
+
+The trim pins move only the sense time, so the model leaves them unconnected inside. `make behavioural-check` runs
+the model in Icarus on the commands and expected vectors of the transistor function and wake benches, read 3.0 and
+8.5 ns after each edge, and sign-off holds its count of wrong vectors at 0 (row behavioural_model_errors). It gave
+32 vectors and 0 errors on the worktree of commit 0f2fb15.
+
 ## Layout
 
 The unit row (16 bits, the match-line precharge and the sense amplifier) is drawn and extracted. It is 100.0 by

@@ -95,3 +95,28 @@ corner and mid-code runs with the same single search on all 16 words, which halv
 
 Solver settings were not changed. A longer step limit saved only 14% on the setup and hold deck and moved the
 retention current by 7% (note on solver accuracy).
+
+## Two cores
+
+CI must land on a machine with two cores within its two hours, so sign-off gets at most 200 minutes of CPU. With two
+simulations at a time there is less contention for memory than with five, and a whole-macro run costs about what it
+costs alone: the function deck took 776 s at tt, 801 s at ss and 924 s at sf (`signoff sim`, three to four runs at
+a time, commit 0f2fb15), against 1,618 s a corner on average in the eight-core check of commit c34301d. Even so, the
+benches of that commit add up to about 200 minutes at two at a time, by an estimate from these runs, so three cuts
+were made.
+
+- The wake bench matches every word with two searches instead of one search a word. Its array holds A in the even
+  words and ~A in the odd ones, so each bit position holds a 1 in some words and a 0 in others, and a bit lost in
+  sleep turns its word's match into a miss. The deck has 15 cycles instead of 29. At ss it gave a wake time of
+  22.61 ns (22.60 ns in the sign-off run of commit 37aef67) with no wake or sleep-entry error in 270 s of CPU, and at sf 21.34 ns in 369 s
+  (`signoff sim` on the changed worktree of commit 0f2fb15, beside three or four other whole-macro runs).
+- The retention deck runs 20 cycles and averages the last 10 instead of 30 and 20. At ff it gave 0.955 uA (0.863 uA
+  with VDDP started at 0 V, 0.955 uA from 0.9 V, same worktree) in 497 s, against 0.961 uA (0.856 and 0.961 uA) in 635 s with the
+  30-cycle deck of commit 0f2fb15.
+- The function deck limits its step to 0.2 ns instead of 0.1 ns, which saved 13% of its iterations at ss with the
+  same decisions (note on solver accuracy).
+
+Two other cuts were tried and dropped. Driving the function deck's inputs only inside their setup and hold windows,
+so that it could stand for the setup and hold bench, read every vector right at ss, ff and sf, but the extra input
+edges cost 22% more iterations at ss and 55% more at sf, as much as the bench it would replace. The margin bench's
+trim search stops at the first correct code, which is code 0, so it already runs one transient.

@@ -62,3 +62,20 @@ A 0.5 ns limit halves the time but moves the current from VDDP at 0.9 V by 7%, a
 current, so the deck keeps 0.1 ns. The 0.1 ns row is a `signoff sim` run and the others
 hand copies of its deck, all four at once, times from ngspice's rusage. An earlier hand run with 1 ns had given the same current (note on sign-off run
 time), on a circuit before the drawn row. Every figure here is far below the 5 uA row.
+
+## Function deck step limit
+
+The function deck at ss (the deck that `signoff sim` wrote for commit 0f2fb15, hand copies with `wrdata` of msen and
+the 16 match outputs) ran with step limits of 0.1, 0.2 and 0.3 ns:
+
+| Step limit (ns) | Iterations | Accepted points | Analysis (s) | Errors, errors at 3 ns, msen errors | msen against 0.1 ns | match outputs against 0.1 ns |
+|---|---|---|---|---|---|---|
+| 0.1 | 28,233 | 5,593 | 780 | 0, 0, 0 | | |
+| 0.2 | 24,512 | 4,145 | 685 | 0, 0, 0 | within 42 ps | within 53 ps |
+| 0.3 | 23,733 | 3,814 | 670 | 0, 0, 0 | within 60 ps | within 41 ps |
+
+The times are every crossing of half supply over the 444 ns. At the 3.0 ns strobe every output of the 0.2 ns run
+was at least 0.77 V from half supply (0.81 V at 0.1 ns). The function deck checks decisions only, so it takes
+0.2 ns. The delay deck, whose figure is a time, keeps 0.1 ns with reltol 1e-4, and the wake, setup and hold,
+energy and retention decks keep 0.1 ns, because their figures (the wake current's peak, the pins' setup and hold,
+the search's charge, the sleep current) were not checked at a longer step.
