@@ -52,30 +52,11 @@ def function_bench():
 
 
 def wake_bench():
-    Command = benches.Command
     words = benches.wake_words()
-    commands = benches.asleep_start()
-    fall_edge = len(commands) - 1
-    commands += [Command()]
-    first = 4
-    commands += [Command(se=1, key=words[first], expect=benches.match_vector(words, words[first]))]
-    commands += [Command(se=1, we=1, key=words[first], addr=first, wdata=words[first], expect=0), Command(expect=0)]
-    commands += [Command(se=1, key=words[first + 1], expect=benches.match_vector(words, words[first + 1]))]
-
-    # Sleep entry
-    written, value = 6, 0x1234
-    after = list(words)
-    after[written] = value
-    request = len(commands)
-    commands += [Command(we=1, sleep=1, addr=written, wdata=value)]
-    commands += [Command(sleep=1), Command(sleep=1), Command(sleep=1)]
-    entry_fall_edge = len(commands) - 1
-    commands += [Command()]
-    commands += [Command(se=1, key=value, expect=benches.match_vector(after, value)),
-                 Command(se=1, key=words[written], expect=benches.match_vector(after, words[written]))]
-
-    sleep_wave = [(0.0, 1), (benches.edge(fall_edge) + SLEEP_FALL, 0),
-                  (benches.edge(request - 1) + benches.CHANGE, 1), (benches.edge(entry_fall_edge) + SLEEP_FALL, 0)]
+    commands, marks = benches.wake_commands(words)
+    sleep_wave = [(0.0, 1), (benches.edge(marks["fall_edge"]) + SLEEP_FALL, 0),
+                  (benches.edge(marks["request"] - 1) + benches.CHANGE, 1),
+                  (benches.edge(marks["entry_fall_edge"]) + SLEEP_FALL, 0)]
     return Bench("wake", commands, words, windowed=False, sleep_wave=sleep_wave)
 
 

@@ -253,6 +253,32 @@ def wake_words():
     return [PATTERN_A if word % 2 == 0 else ~PATTERN_A & 0xFFFF for word in range(WORDS)]
 
 
+def wake_commands(words):
+    """The wake deck's commands, and the indices that its waves and checks are placed by."""
+    commands = asleep_start()
+    marks = {"fall_edge": len(commands) - 1, "first": 4}
+    first = marks["first"]
+    commands += [Command()]  # E0
+    commands += [Command(se=1, key=words[first], expect=match_vector(words, words[first]))]
+    commands += [Command(se=1, we=1, key=words[first], addr=first, wdata=words[first], expect=0), Command(expect=0)]
+    commands += [Command(se=1, key=words[first + 1], expect=match_vector(words, words[first + 1]))]
+    marks["after_wake"] = len(commands)
+
+    # SLEEP ENTRY
+    written, value = 6, 0x1234
+    after = list(words)
+    after[written] = value
+    marks["request"] = len(commands)
+    commands += [Command(we=1, sleep=1, addr=written, wdata=value)]
+    commands += [Command(sleep=1), Command(sleep=1), Command(sleep=1)]
+    marks["entry_fall_edge"] = len(commands) - 1
+    commands += [Command()]  # E0 of the second wake
+    marks["entry_from"] = len(commands)
+    commands += [Command(se=1, key=value, expect=match_vector(after, value)),
+                 Command(se=1, key=words[written], expect=match_vector(after, words[written]))]
+    return commands, marks
+
+
 def wake_deck():
     """Sleep falls 0.3 ns after the edge ahead of E0. The first search from E1 matches every even word, then a write
     with a search (the vector must clear), an idle cycle (it must stay clear) and the search that matches every odd
@@ -261,28 +287,11 @@ def wake_deck():
     One run serves both, because reading the whole macro into ngspice costs as much as a few hundred nanoseconds
     of its transient."""
     words = wake_words()
-    commands = asleep_start()
-    fall_edge = len(commands) - 1
-    commands += [Command()]  # E0
-    first = 4
-    commands += [Command(se=1, key=words[first], expect=match_vector(words, words[first]))]
-    commands += [Command(se=1, we=1, key=words[first], addr=first, wdata=words[first], expect=0), Command(expect=0)]
-    commands += [Command(se=1, key=words[first + 1], expect=match_vector(words, words[first + 1]))]
-    wake_checks = run_block(commands)
-    wake_end = edge(len(commands))
-
-    # SLEEP ENTRY
-    written, value = 6, 0x1234
-    after = list(words)
-    after[written] = value
-    request = len(commands)
-    commands += [Command(we=1, sleep=1, addr=written, wdata=value)]
-    commands += [Command(sleep=1), Command(sleep=1), Command(sleep=1)]
-    entry_fall_edge = len(commands) - 1
-    commands += [Command()]  # E0 of the second wake
-    entry_from = len(commands)
-    commands += [Command(se=1, key=value, expect=match_vector(after, value)),
-                 Command(se=1, key=words[written], expect=match_vector(after, words[written]))]
+    commands, marks = wake_commands(words)
+    first, fall_edge, request, entry_fall_edge, entry_from, after_wake = (
+        marks[name] for name in ("first", "fall_edge", "request", "entry_fall_edge", "entry_from", "after_wake"))
+    wake_checks = run_block(commands[:after_wake])
+    wake_end = edge(after_wake)
     entry_checks = [(edge(index) + 8.5, command.expect) for index, command in enumerate(commands)
                     if index >= entry_from and command.expect is not None]
 
