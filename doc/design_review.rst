@@ -402,7 +402,7 @@ in signoff/pending.
        Sign-off runs as many simulations as the process's cores and the memory allow. No solver setting changed:
        longer step limits saved 14% on the setup and hold deck and moved the retention current by 7%. The setup
        and hold bench was not shortened, because each of its cycles carries a check. The clean-clone check took
-       403 minutes of CPU, over the 200-minute aim, and ci_time_aim stays in signoff/pending.
+       403 minutes of CPU, over the 200-minute aim. A later check on two cores took 190 minutes (run time below).
      - run time table below; doc/notes/sign-off-run-time.md, doc/notes/combined-mismatch.md,
        doc/notes/solver-accuracy.md, doc/notes/sense-threshold.md
    * - R27
@@ -432,6 +432,17 @@ match-line model). The planted fault that doubles the replica's trim unit moves 
 
 Run time
 --------
+
+The clean-clone `.ci/run` of commit 27476b7 (empty HOME, held to two cores with taskset, so sign-off ran two
+simulations at a time) passed in 96.1 minutes with 190 minutes of CPU (185 user, 5 system), inside CI's 120 minutes
+and the 200-minute budget. From the file times of the run folders: function 3,586 s, combined mismatch 2,566 s for
+120 samples (21 s a sample), wake 1,388 s, setup and hold 1,034 s, model 782 s, delay 547 s, margin 494 s, retention
+464 s, sense 186 s for 30 samples, flow 97 s, energy 96 s, guard 7 s. The cuts that brought it there (the wake
+bench's two searches, the shorter retention window, the function deck's 0.2 ns step) and their checks are in
+doc/notes/sign-off-run-time.md and doc/notes/solver-accuracy.md. The specification's 30-minute aim is still not
+reached and stands in signoff/pending.
+
+Earlier run, commit c34301d:
 
 The clean-clone `.ci/run` of commit c34301d (empty HOME, five simulations at a time on eight cores) took 82.6
 minutes and 403 minutes of CPU (396 user, 7 system), on a machine about 1.5 times slower than the one of the table

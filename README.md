@@ -35,8 +35,8 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
 
 The unit row (16 cells, the match-line precharge and the sense amplifier) is drawn and extracted; every other block
 is still a schematic with estimated wire loads. In every whole-macro run each of the 16 words is the extracted row.
-All figures are from the run of `make check` on a clean clone of commit 37aef67 with an empty HOME (`.ci/run`, five
-simulations at a time on eight cores, 70.8 minutes, 341 minutes of CPU). `signoff run signoff/cam16x16.toml` ended
+All figures are from the run of `make check` on a clean clone of commit 27476b7 with an empty HOME (`.ci/run` held
+to two cores, two simulations at a time, 96.1 minutes, 190 minutes of CPU). `signoff run signoff/cam16x16.toml` ended
 SIGNOFF OPEN, with only the search energy failing, which is on the list of open items, and
 `signoff run signoff/cam_row.toml` ended SIGNOFF PASS.
 
@@ -46,26 +46,28 @@ SIGNOFF OPEN, with only the search energy failing, which is on the list of open 
 | Search errors, whole macro | 0 | 0 | all five corners | met |
 | Search errors at typical | 0 | 0 | tt | met |
 | Search errors read 3.0 ns after the clk pin (project row) | 0 | 0 | all five corners | met |
-| Match to one-mismatch margin at msen, after trim | at least 150 mV | 258.8 mV | ss (tt 394.5, fs 385.1, sf 420.3, ff 532.3) | met |
-| The same margin on the drawn row alone, cam_row | at least 150 mV | 258.7 mV | ss (tt 395.1, fs 385.3, sf 420.2, ff 532.9) | met |
+| Match to one-mismatch margin at msen, after trim | at least 150 mV | 258.6 mV | ss (tt 393.7, fs 386.1, sf 420.4, ff 532.3) | met |
+| The same margin on the drawn row alone, cam_row | at least 150 mV | 258.9 mV | ss (tt 394.3, fs 385.9, sf 421.1, ff 532.9) | met |
 | Margin at the mid code (datasheet figure) | none | 260.6 to 533.8 mV | ss to ff | measured |
 | Trim code that the rule picks, held by the decks (project row) | exactly 2 | 2 | all five corners | met |
 | Sense threshold sigma, 30 mismatch samples | at most 20 mV | 11.3 mV | tt | met |
-| f - T and T - d at msen (project rows) | at least 75 mV | 148.6 and 110.2 mV | ss | met |
-| f - T with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 102.8 mV | ss (tt 158.1, fs 195.9, ff 232.0) | met |
-| T - d with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 85.6 mV | ss (fs 123.1, tt 164.1, ff 221.5) | met |
+| f - T and T - d at msen (project rows) | at least 75 mV | 148.8 and 109.8 mV | ss | met |
+| f - T with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 102.9 mV | ss (tt 157.8, fs 203.0, ff 232.0) | met |
+| T - d with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 85.3 mV | ss (fs 114.8, tt 164.0, ff 221.6) | met |
 | Search delay, clock edge to a valid vector | at most 3.0 ns | 2.735 ns | ss | met |
 | Search delay, stretch | at most 2.0 ns | 1.702 ns | tt | met (stretch) |
 | Search energy, every word missing in all 16 bits | at most 8 pJ | 9.17 pJ | tt | open |
 | Setup and hold bench errors and msen errors (project rows) | 0 | 0 and 0 | all five corners | met |
 | Setup and hold that the pins had in that bench (project rows) | at most 0.5 and 0.3 ns | 0.495 and 0.286 ns | ss and sf | met |
-| Wake to the first correct vector | at most 30 ns | 22.60 ns | ss (tt 21.55, ff 21.12, fs 21.97, sf 21.33) | met |
+| Wake to the first correct vector | at most 30 ns | 22.61 ns | ss (tt 21.58, ff 21.13, fs 21.97, sf 21.34) | met |
 | Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners | met |
-| Retention current, all 256 bits held | at most 5 uA | 0.96 uA | ff (VDDP from 0.9 V) | met |
+| Retention current, all 256 bits held | at most 5 uA | 0.955 uA | ff (VDDP from 0.9 V) | met |
 | Matched-cell guard (project row) | at least 150 mV | 205.5 mV | fs, 1.98 V, 85 C | met |
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
 | Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |
-| Model margin against the transistors | at most 15% | 7.40% | fs (tt 5.55, ss 4.32, ff 5.15, sf 3.62) | met |
+| Model margin against the transistors, model timing from block runs | at most 15% | 6.42% | ss (tt 4.23, ff 2.13, fs 5.14, sf 5.39) | met |
+| Model's trim unit on the replica line (project row) | 3 to 5 fF | 3.885 fF | tt | met |
+| Behavioural model against the function and wake vectors, Icarus (project row) | 0 | 0 | 32 vectors | met |
 
 The drawn row's own margin comes from a bench of two drawn rows whose inputs replay what the macro's schematic
 periphery hands a row at each corner (the note on the drawn row). Since the first drawing, the bit cell's wires were
@@ -76,17 +78,15 @@ the design review's section on the sense enable delay), and the sense amplifier'
 energy fell from 9.48 to 9.17 pJ and is still over its 8 pJ row after three attempts, which the note on the drawn row
 gives with their runs.
 
-The planted faults (standard-Vt compare devices, caught by the guard bench; ready held low in WAKE, caught by the
-logic bench; the match-line pulldown drawn without its high-Vt marker, caught by LVS) were caught in the same run.
-The table was not rewritten from the later run below. Since commit 37aef67 the margin deck searches once (margins
-within 1 mV), the combined mismatch bench runs a lighter deck, and the threshold deck starts from its precharged
-line, which gives a threshold 7.9 mV lower at fs and the same elsewhere (notes on the combined mismatch and the sense
-threshold). The clean-clone check of commit c34301d (`.ci/run` with an empty HOME, eight cores, on a machine about 1.5 times
-slower than that of commit 37aef67) took 82.6 minutes and 403 minutes of CPU, over the 200 minutes that a two-core
-machine needs, with `signoff run` ending SIGNOFF OPEN on cam16x16 (only the search energy failing) and SIGNOFF PASS on
-cam_row. The combined mismatch sample now costs 37 s of CPU, against 105 s for one sample at ss before (the note on the combined mismatch).
-The open items, which CI prints from signoff/pending, are the search energy, the model's own timing and its fault,
-the trim's small range, a wake current budget at one crossing and the 30-minute aim for CI.
+The planted faults (standard-Vt compare devices, caught by the guard bench; the replica's trim unit drawn at twice
+its width, caught by the model's trim unit row; ready held low in WAKE, caught by the logic bench; the match-line
+pulldown drawn without its high-Vt marker, caught by LVS) were caught in the same run, and
+`signoff run signoff/cam_row.toml` ended SIGNOFF PASS. The other rows of the table were read from the same run. To fit two cores, the wake bench matches every word with two searches, the
+retention bench averages the last 10 of 20 cycles, and the function deck limits its step to 0.2 ns (the notes on
+sign-off run time and solver accuracy). The model now takes its timing from block runs of the periphery and the
+replica (the note on the match-line model). The open items, which CI prints from signoff/pending, are the search
+energy, the trim's small range, a wake current budget at one crossing, the threshold's read time, the 200-sample
+T - d record, the model's long records, the energy split's failing read and the 30-minute aim for CI.
 
 ## Set-up
 
@@ -110,9 +110,9 @@ signoff/pending, which CI prints.
 |---|---|
 | cells/ | one SPICE subcircuit a block; cam_row, cam_array and cam16x16 are generated level netlists |
 | layout/ | the gdstk scripts that draw the unit row (bits and row in cam_row.py, the sense end in match_sa.py) |
-| rtl/ | the sequencer cam_seq and its testbenches |
+| rtl/ | the sequencer cam_seq, the behavioural model of the macro (cam16x16_model) and their testbenches |
 | benches/ | ngspice decks and the Python command benches (margin, model, row); the row bench's stimulus table; block decks under benches/blocks |
-| model/ | the Python model of match margin, droop and sense threshold |
+| model/ | the Python model of match margin, sense timing from the replica, trim and sense offset |
 | scripts/ | generators of the level netlists and decks, synthesis, the cell sweep, the logic and flow benches |
 | flow/ | the OpenROAD flow configuration of the sequencer |
 | signoff/ | the configuration, its locked limits and the list of open items |
@@ -125,5 +125,7 @@ runs of the macro), `make cell-sweep` (pulldown length and compare width), `make
 and power-gate block decks at five corners), `make energy-split` (the energy bench's search by block),
 `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives),
 `make mismatch-200` (the combined mismatch bench at 200 samples; run it apart from sign-off),
-`make logic-bench`, `make flow-bench`, and `make levels` and `make benches`, which rewrite the generated netlists
+`make logic-bench`, `make flow-bench`, `make behavioural-check` (the behavioural model in Icarus on the
+function and wake benches' vectors), `make datasheet-plots` (the datasheet's plots from a fresh margin run; it needs
+matplotlib from PyPI), and `make levels` and `make benches`, which rewrite the generated netlists
 and decks.

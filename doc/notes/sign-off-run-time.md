@@ -120,3 +120,6 @@ Two other cuts were tried and dropped. Driving the function deck's inputs only i
 so that it could stand for the setup and hold bench, read every vector right at ss, ff and sf, but the extra input
 edges cost 22% more iterations at ss and 55% more at sf, as much as the bench it would replace. The margin bench's
 trim search stops at the first correct code, which is code 0, so it already runs one transient.
+
+With these cuts the clean-clone `.ci/run` of commit 27476b7, held to two cores with taskset (two simulations at a
+time), passed in 96.1 minutes and 190 minutes of CPU (design review, run time).
