@@ -92,11 +92,11 @@ def loaded_array(array, row, load_words=LOAD_WORDS):
     return text + scaled_row(row, load_words, "cam_row_loads")
 
 
-def search_deck(netlist, code):
+def search_deck(netlist, code, timeline=margin.MARGIN):
     """One search on words 0 and 1 and the scaled row, with the margin deck's periphery and measures."""
     array = loaded_array((ROOT / "cells" / "cam_array.sp").read_text(), subckt_text(netlist, "cam_row"))
     words = [margin.WORDS[0], margin.WORDS[1], LOAD_WORD]
-    return array + margin.search_deck(code, words=words, timeline=margin.MARGIN, array="cam_array_loads")
+    return array + margin.search_deck(code, words=words, timeline=timeline, array="cam_array_loads")
 
 
 def other_seed(header, offset=THRESHOLD_SEED_OFFSET):

@@ -346,10 +346,7 @@ def detector_parameters(tables, vddp):
 def reference_deck(netlist, code=DEFAULT_TRIM):
     """The combined mismatch bench's lighter array (words 0 and 1 and one scaled row) searched once, stopped once
     msen has fired."""
-    array = mismatch.loaded_array((ROOT / "cells" / "cam_array.sp").read_text(),
-                                  mismatch.subckt_text(netlist, "cam_row"))
-    words = [margin.WORDS[0], margin.WORDS[1], mismatch.LOAD_WORD]
-    return array + margin.search_deck(code, words=words, timeline=REFERENCE, array="cam_array_loads")
+    return mismatch.search_deck(netlist, code, REFERENCE)
 
 
 def at_trim_corner(header):

@@ -60,7 +60,7 @@ code to use, up to 7. The margin bench picks its code by this rule.
 
 ## Electrical figures
 
-Figures from the run of `make check` on a clean clone of commit 37aef67, with the extracted unit row in every word
+Figures from the run of `make check` on a clean clone of commit 27476b7 (two cores), with the extracted unit row in every word
 and every other block a schematic with estimated wire loads. Rows marked open miss their limit and stand on the
 list of open items.
 
@@ -69,12 +69,12 @@ list of open items.
 | search delay, clk to a valid vector | 2.735 ns | ss, 1.62 V, -40 C |
 | search delay | 1.702 ns | tt, 1.8 V, 25 C |
 | search energy, every word missing in all 16 bits, key inverted | 9.17 pJ (open, limit 8 pJ) | tt |
-| match to one-mismatch margin at msen, trim code 2 | 258.8 to 532.3 mV | ss to ff |
-| the same margin with every block's mismatch, mean less 3 sigma of f - T and of T - d | 102.8 and 85.6 mV | ss, 30 samples |
+| match to one-mismatch margin at msen, trim code 2 | 258.6 to 532.3 mV | ss to ff |
+| the same margin with every block's mismatch, mean less 3 sigma of f - T and of T - d | 102.9 and 85.3 mV | ss, 30 samples |
 | sense threshold below VDDP, 30 samples | sigma 11.3 mV | tt |
-| wake, sleep pin low to the first correct vector | 21.12 to 22.60 ns | ff to ss |
+| wake, sleep pin low to the first correct vector | 21.13 to 22.61 ns | ff to ss |
 | peak supply current on wake | 13.0 mA | sf |
-| retention current, clock running | 0.96 uA | ff, 1.98 V, 85 C |
+| retention current, clock running | 0.955 uA | ff, 1.98 V, 85 C |
 | trim code chosen by the rule above | 2 | every process corner at 25 C, 1.8 V |
 
 The retention current is the macro's own VDD current. In sleep the clk pin still drives about 17 fF of gates on the
