@@ -15,6 +15,8 @@ all: levels benches cam-seq layout function
 
 include mk/logic.mk
 include mk/datasheet.mk
+include mk/pin_caps.mk
+include mk/model_records.mk
 
 # GENERATED NETLISTS AND DECKS
 # Both are committed; these targets rewrite them from their generators.
@@ -45,9 +47,10 @@ function: cam-seq layout
 cell-sweep:
 	$(PYTHON) scripts/cell_sweep.py
 
-# Energy of the energy bench's search by block, at tt
+# Energy of the energy bench's search by block, at tt, on the drawn row extracted as sign-off simulates it
 .PHONY: energy-split
-energy-split: cam-seq
+energy-split: cam-seq layout
+	signoff extract signoff/cam16x16.toml cam_row
 	$(PYTHON) scripts/energy_split.py
 
 blocks:

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import margin  # noqa: E402
+from make_benches import DEFAULT_TRIM  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "fs", "sf"]
 MARGIN_LIMIT_MV = 150
@@ -221,6 +222,74 @@ def plot_corners(margin_dir, png, corners=CORNERS):
     save(pyplot, figure_, png)
 
 
+def read_split(path):
+    """[(label, pJ)] of the energy split's table, and the macro's supply energy from its last line."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing; run make energy-split first")
+    with open(path, newline="") as stream:
+        lines = list(csv.DictReader(stream))
+    try:
+        blocks = [(line["label"], float(line["pj"])) for line in lines if line["block"] != "search_pj"]
+        totals = [float(line["pj"]) for line in lines if line["block"] == "search_pj"]
+    except (KeyError, TypeError, ValueError) as failure:
+        raise PlotError(f"{path} is garbled: {failure}") from None
+    if len(totals) != 1 or not blocks:
+        raise PlotError(f"{path} has no blocks or no search_pj line")
+    return blocks, totals[0]
+
+
+def plot_energy(split_csv, png, limit_pj=8.0):
+    blocks, total = read_split(split_csv)
+    # Blocks under 20 fJ either way (no write, no decode, the rails) are summed into one bar at the bottom.
+    shown = sorted([(label, pj) for label, pj in blocks if abs(pj) >= 0.02], key=lambda item: item[1])
+    others = sum(pj for _, pj in blocks) - sum(pj for _, pj in shown)
+    shown = [(f"{len(blocks) - len(shown)} other blocks", others)] + shown
+
+    pyplot, figure_, axes = new_figure()
+    bars = axes.barh([label for label, _ in shown], [pj for _, pj in shown], color="tab:blue")
+    axes.bar_label(bars, fmt="%.2f", fontsize=7, padding=2)
+    lowest = min(pj for _, pj in shown)
+    axes.set_xlim(lowest - 0.4 if lowest < 0 else 0, max(pj for _, pj in shown) * 1.2)  # room for a negative label
+    axes.axvline(0, color="0.3", linewidth=0.8)
+    axes.set_xlabel("energy in the measured search (pJ)")
+    axes.set_title(f"Search energy by block at tt: {total:.2f} pJ against the {limit_pj:g} pJ limit\n"
+                   f"extracted row, schematic periphery, commit {commit_label()}")
+    axes.grid(axis="x", alpha=0.3)
+    save(pyplot, figure_, png)
+
+
+def plot_trim(model_dir, png, corners=CORNERS):
+    """The model's margin at each trim code, and the transistors' margin at the decks' code, by corner."""
+    model_dir = Path(model_dir)
+    pyplot, figure_, axes = new_figure()
+    codes = list(range(8))
+    for corner in corners:
+        log = model_dir / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise PlotError(f"{log} is missing; run the model bench at {corner} first")
+        figures = margin.parse_figures(log.read_text())
+        try:
+            model = margin.need(figures, [f"model_margin_c{code}_mv" for code in codes], str(log))
+            transistors, chosen = margin.need(figures, ["margin_transistor_mv", "model_trim_code"], str(log))
+        except (RuntimeError, ValueError) as failure:
+            raise PlotError(str(failure)) from None
+        line, = axes.plot(codes, model, marker="o", markersize=3, linewidth=1.2,
+                          label=f"{corner}, model's rule picks {chosen:.0f}")
+        axes.plot([DEFAULT_TRIM], [transistors], marker="x", markersize=7, color=line.get_color(),
+                  linestyle="none")
+    axes.axhline(MARGIN_LIMIT_MV, color="tab:red", linewidth=1, linestyle="--", label=f"{MARGIN_LIMIT_MV} mV limit")
+    axes.set_xlim(-0.3, 7.3)
+    axes.set_ylim(0, None)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("margin at msen (mV)")
+    axes.set_title(f"Margin against trim code (lines: model; crosses: transistors at the decks' code)\n"
+                   f"extracted row, schematic periphery, commit {commit_label()}")
+    axes.legend(loc="lower right", fontsize=7, frameon=False, ncols=2)
+    axes.grid(alpha=0.3)
+    save(pyplot, figure_, png)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from sign-off runs")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -232,11 +301,21 @@ def main(argv=None):
     corners = commands.add_parser("corners", help="margin_mv and margin_mid_code_mv by corner")
     corners.add_argument("margin_dir")
     corners.add_argument("png")
+    energy = commands.add_parser("energy", help="the energy split of the search at tt")
+    energy.add_argument("split_csv", help="the table that make energy-split writes")
+    energy.add_argument("png")
+    trim = commands.add_parser("trim", help="the model's margin against trim code by corner")
+    trim.add_argument("model_dir", help="folder of a signoff sim run of the model bench")
+    trim.add_argument("png")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "search":
             plot_search(args.margin_dir, args.corner, args.png, args.out)
+        elif args.command == "energy":
+            plot_energy(args.split_csv, args.png)
+        elif args.command == "trim":
+            plot_trim(args.model_dir, args.png)
         else:
             plot_corners(args.margin_dir, args.png)
     except PlotError as failure:

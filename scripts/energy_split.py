@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
-"""Energy of the energy bench's measured search, split by block through a 0 V source in each block's supply."""
+"""Energy of the energy bench's measured search, split by block through a 0 V source in each block's supply.
 
+The row is the drawn one, extracted as sign-off simulates it (build/extracted/cam_row.spice, written by
+`signoff extract`), so the split is of the same circuit as the energy bench's figure."""
+
+import csv
 import os
 import re
 import subprocess
@@ -13,6 +17,7 @@ OUT = ROOT / "build" / "energy_split"
 CONFIG = ROOT / "signoff" / "cam16x16.toml"
 DECK = ROOT / "benches" / "energy.sp"
 SEQUENCER = ROOT / "build" / "cam_seq" / "cam_seq.sp"
+EXTRACTED_ROW = ROOT / "build" / "extracted" / "cam_row.spice"
 CORNER = "tt"
 TEMP = 25
 SUPPLIES = ("VDD", "VDDP")
@@ -25,11 +30,19 @@ LEVELS = {
                  (r"xsl\d+|xslr", "sl_driver"), (r"xreplica", "replica_ml"), (r"xwd\d+", "write_driver"),
                  (r"xdec", "wl_decoder"), (r"xarray", None), (r"cvddp", "vddp_wire")],
     "cam_array": [(r"xword\d+", None)],
-    "cam_row": [(r"xbit\d+", "cells"), (r"xpre", "ml_precharge"), (r"xsa", "match_sa")],
     "cam_seq": [(r"xclock_gate", "clocks"), (r"x\w+", "cam_seq")],
 }
+
+# The extracted row is flat (X0, X1, ... and wiring capacitors Cw0, ...), so its elements go by the nets they touch
+# other than the supplies: the first pattern that one of them matches gives the block. The match line's precharge
+# device (gate pre_n, drain ml) comes first, so that the sense end's one VDDP pin splits into the precharge and the
+# sense amplifier. A wiring capacitor to a supply counts with the block that drives its other net: the search lines'
+# with sl_driver, the bit lines' with write_driver, pre_n's with phase_gen, msen's with replica_ml.
+ROW_NETS = [(r"xbit\d+_\w+", "cells"), (r"ml", "ml_precharge"), (r"xsa_\w+|match", "match_sa"),
+            (r"slb?\d+", "sl_driver"), (r"blb?\d+", "write_driver"), (r"wl", "wl_decoder"), (r"pre_n", "phase_gen"),
+            (r"msen", "replica_ml"), (r"clr|clamp", "cam_seq"), (r"VSS", "row_rails")]
 SOURCES = {"cam16x16": ROOT / "cells" / "cam16x16.sp", "cam_array": ROOT / "cells" / "cam_array.sp",
-           "cam_row": ROOT / "cells" / "cam_row.sp", "cam_seq": SEQUENCER}
+           "cam_row": EXTRACTED_ROW, "cam_seq": SEQUENCER}
 PATHS = {"cam16x16": "xdut", "cam_array": "xdut.xarray", "cam_row": "xdut.xarray.xword{word}",
          "cam_seq": "xdut.xseq"}
 COPIES = {"cam_row": 16}
@@ -38,7 +51,8 @@ COPIES = {"cam_row": 16}
 BLOCKS = [("cells", "array cells", 256), ("ml_precharge", "ml_precharge", 16), ("match_sa", "match_sa", 16),
           ("replica_ml", "replica_ml", 1), ("sl_driver", "sl_driver", 17), ("write_driver", "write_driver", 16),
           ("wl_decoder", "wl_decoder", 1), ("phase_gen", "phase_gen", 1), ("power_gate", "power_gate", 1),
-          ("vddp_wire", "VDDP wire", 1), ("cam_seq", "cam_seq", 1), ("clocks", "clock gate", 1)]
+          ("vddp_wire", "VDDP wire", 1), ("row_rails", "row rails", 16), ("cam_seq", "cam_seq", 1),
+          ("clocks", "clock gate", 1)]
 
 # The settings that sign-off's own runs use. Without them the macro was still reading in after 3 minutes.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -65,6 +79,21 @@ def block_of(name, rules):
     raise ValueError(f"{name} is on a supply but has no block")
 
 
+def row_block(tokens):
+    """The block of one element of the extracted row, from the nets it touches."""
+    name, fields = tokens[0], [token for token in tokens[1:] if "=" not in token]
+    nets = fields[:4] if name[0] in "xX" else fields[:2]
+    if name[0] in "xX" and "pfet" in fields[4] and nets[1] == "pre_n" and "ml" in (nets[0], nets[2]):
+        return "ml_precharge"
+    others = [net for net in nets if net not in SUPPLIES]
+    for pattern, block in ROW_NETS:
+        if any(re.fullmatch(pattern, net) for net in others):
+            return block
+    if not others:
+        return "row_rails"
+    raise ValueError(f"{name} is on a supply but none of its nets {' '.join(others)} has a block")
+
+
 def split_level(text, subckt, rules):
     """The subcircuit with every supplied element moved onto a node of its block, and the 0 V source names."""
     lines = joined_lines(text)
@@ -88,7 +117,7 @@ def split_level(text, subckt, rules):
         if not tokens or tokens[0].startswith(("*", ".")) or not any(token in supplies for token in tokens[1:]):
             out.append(line)
             continue
-        block = block_of(tokens[0], rules)
+        block = rules(tokens) if callable(rules) else block_of(tokens[0], rules)
         if block is None:
             out.append(line)
             continue
@@ -204,19 +233,29 @@ def format_table(energy, total):
     return "\n".join(rows)
 
 
+def write_csv(energy, total, path):
+    """The table for the datasheet's plot: one line a block, and the macro's supply charge last."""
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["block", "label", "count", "pj"])
+        for block, label, count in BLOCKS:
+            table.writerow([block, label, count, f"{energy[block]:.4f}"])
+        table.writerow(["search_pj", "macro supply", "", f"{total:.4f}"])
+
+
 def build(corner=CORNER):
     """Writes the split copies and the deck into build/energy_split, and returns the deck and its currents."""
+    makes = {SEQUENCER: "make cam-seq", EXTRACTED_ROW: "signoff extract signoff/cam16x16.toml cam_row"}
     for path in [DECK, *SOURCES.values()]:
         if not path.is_file():
-            raise FileNotFoundError(f"{path} is missing ({'make cam-seq' if path == SEQUENCER else 'make levels'})")
+            raise FileNotFoundError(f"{path} is missing ({makes.get(path, 'make levels')})")
     OUT.mkdir(parents=True, exist_ok=True)
     currents = []
     for level, path in SOURCES.items():
-        text, sources = split_level(path.read_text(), level, LEVELS[level])
+        text, sources = split_level(path.read_text(), level, row_block if level == "cam_row" else LEVELS[level])
         (OUT / f"{level}.sp").write_text(text)
         currents += current_names(level, sources)
-    # The deck names the bits' nodes as the extracted row does; this copy runs the schematic row.
-    deck_text = re.sub(r"(xbit\d+)_(d|db|x)\b", r"\1.\2", DECK.read_text())
+    deck_text = DECK.read_text()
     deck = OUT / "energy_split.sp"
     deck.write_text(split_deck(deck_text, currents, window_of(deck_text), corner))
     (OUT / ".spiceinit").write_text(SPICEINIT)
@@ -240,6 +279,7 @@ def main():
         print(f"the blocks sum to {split_total:.3f} pJ against {total:.3f} pJ, or the vectors were wrong",
               file=sys.stderr)
         return 1
+    write_csv(energy, total, OUT / "split.csv")
     return 0
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Write the whole-macro ngspice decks from their command sequences: function, wake (with the sleep entry), delay,
-energy, retention, setup and hold."""
+energy, retention, setup and hold, and the input pins' capacitance."""
 
 import dataclasses
 import sys
@@ -118,11 +118,7 @@ def harness(title, commands, stop, trim=DEFAULT_TRIM, setup=None, sleep_wave=Non
     for index in range(3):
         level = bit(trim, index)
         lines.append(f"vtrim{index} trim{index} 0 {{vdd*{level}}}  $ static trim pin")
-    ports = (["vdd", "0", "clk", "rst_n", "sleep", "se"] + [f"key{i}" for i in range(BITS)] + ["we"]
-             + [f"addr{i}" for i in range(4)] + [f"wdata{i}" for i in range(BITS)] + [f"trim{i}" for i in range(3)]
-             + [f"match{i}" for i in range(WORDS)] + ["ready"])
-    lines += ["", "* MACRO", "xdut " + " ".join(ports) + " cam16x16", "", "* OUTPUT LOADS"]
-    lines += [f"cload_match{i} match{i} 0 10f" for i in range(WORDS)] + ["cload_ready ready 0 10f", ""]
+    lines += ["", *macro()]
     # Only the nodes that the checks read are kept: the whole macro with every node saved takes 3 to 4 GB a run.
     saved = ["v(vdd)", "v(clk)", "v(ready)", "v(xdut.msen)", "v(xdut.vddp)", "i(vdd_macro)"]
     saved += [f"v(match{index})" for index in range(WORDS)]
@@ -131,6 +127,15 @@ def harness(title, commands, stop, trim=DEFAULT_TRIM, setup=None, sleep_wave=Non
     lines += [extra, ".ic v(vdd)={vdd} v(vbuf)={vdd}", ".save " + " ".join(saved),
               f".tran 0.1n {stop:.3f}n 0 {max_step}n uic"]
     return lines
+
+
+def macro():
+    """The macro with the datasheet's output load on every output."""
+    ports = (["vdd", "0", "clk", "rst_n", "sleep", "se"] + [f"key{i}" for i in range(BITS)] + ["we"]
+             + [f"addr{i}" for i in range(4)] + [f"wdata{i}" for i in range(BITS)] + [f"trim{i}" for i in range(3)]
+             + [f"match{i}" for i in range(WORDS)] + ["ready"])
+    lines = ["* MACRO", "xdut " + " ".join(ports) + " cam16x16", "", "* OUTPUT LOADS"]
+    return lines + [f"cload_match{i} match{i} 0 10f" for i in range(WORDS)] + ["cload_ready ready 0 10f", ""]
 
 
 # SLEEP STATE
@@ -501,9 +506,152 @@ def setup_hold_deck():
     return finish(lines)
 
 
+# PIN CAPACITANCE
+# Each input pin has its own ideal source and no buffer. Its edges fall in the clock-high half of idle cycles, once
+# the clk pin's own activity has settled and while the input latches are closed, which is where a part's inputs
+# move after their hold. Nothing else on a pin's path moves then: the pins that share a cycle (key, wdata, addr and
+# trim of one bit) drive separate blocks, and se, we, sleep and rst_n each have a cycle of their own.
+PIN_QUIET = 1.5  # ns after the clk pin's rising edge, where a pin's first window opens
+# Each edge's window. At tt the charges of se, we, sleep, rst_n, key5 and addr0 moved by at most 0.006 fF between
+# windows of 0.6 and 1.1 ns.
+PIN_WINDOW = 1.1  # ns
+PIN_LEAD = 0.05  # ns from a window's start to its edge
+# On its falling edge the clk pin also takes the charge of lclk_b rising, once the late edge has fallen. At tt the
+# fall took 18.54 fF over 1.0 ns, and 18.64 fF over 1.5 ns as over 4 ns.
+CLOCK_WINDOW = 1.5  # ns
+CLOCK_CYCLE = FIRST_COMMAND + 1  # the clk pin's edges and the floor window, with every other pin at rest
+PIN_GROUPS = {"rst_n": ["rst_n"], "sleep": ["sleep"], "se": ["se"], "we": ["we"],
+              "key": [f"key{i}" for i in range(BITS)], "addr": [f"addr{i}" for i in range(4)],
+              "wdata": [f"wdata{i}" for i in range(BITS)], "trim": [f"trim{i}" for i in range(3)]}
+
+
+def pin_cycles():
+    """{pin: cycle of its two edges}. rst_n comes last, because its fall resets the sequencer and clamps the
+    periphery. sleep moves and returns between two rising edges, which the sequencer then never sees."""
+    cycles = {"se": CLOCK_CYCLE + 1, "we": CLOCK_CYCLE + 2, "sleep": CLOCK_CYCLE + 3}
+    first = CLOCK_CYCLE + 4
+    for group in ("key", "wdata", "addr", "trim"):
+        cycles |= {pin: first + index for index, pin in enumerate(PIN_GROUPS[group])}
+    cycles["rst_n"] = first + BITS
+    return cycles
+
+
+def pin_rest_levels():
+    """The level that each pin holds outside its own edges, after the reset: rst_n high, trim at the decks' code."""
+    levels = {pin: 0 for pins in PIN_GROUPS.values() for pin in pins}
+    return levels | {"rst_n": 1} | {f"trim{i}": bit(DEFAULT_TRIM, i) for i in range(3)}
+
+
+def pin_window(pin, cycles):
+    """Start of the pin's first window, in ns. Its second window follows at once."""
+    return edge(cycles[pin]) + PIN_QUIET
+
+
+def pin_waves(cycles, rest):
+    """Every pin at its rest level, leaving it PIN_LEAD into its first window and returning PIN_LEAD into its
+    second."""
+    waves = {}
+    for pin, cycle in cycles.items():
+        start = pin_window(pin, cycles) + PIN_LEAD
+        levels = [(0.0, rest[pin]), (start, 1 - rest[pin]), (start + PIN_WINDOW, rest[pin])]
+        if pin == "rst_n":
+            levels = [(0.0, 0), (RESET_END, 1)] + levels[1:]
+        waves[pin] = levels
+    return waves
+
+
+def charge_meter(source):
+    """A meter whose node rises by the charge that the source has delivered since the start."""
+    return [f"fcharge_{source} charge_{source} 0 v{source} 1", f"ccharge_{source} charge_{source} 0 1"]
+
+
+def pin_caps_deck():
+    """Charge that each input pin's source delivers over each edge, as C = Q / VDD, the awake macro idle with the
+    clock running. A pin at rest high falls first. Prints the largest of each group's pins and edges."""
+    cycles = pin_cycles()
+    rest = pin_rest_levels()
+    pins = [pin for pins in PIN_GROUPS.values() for pin in pins]
+    clock = edge(CLOCK_CYCLE)
+    last = pin_window("rst_n", cycles)
+    stop = last + 2 * PIN_WINDOW + 0.3
+    saved = ["v(vdd)", "v(ready)", "v(xdut.vddp)", "v(xdut.eval)", "v(xdut.wr)", "v(xdut.clr)", "v(xdut.msen)"]
+    saved += [f"v(charge_{pin})" for pin in ["clk", *pins]]
+    lines = ["* cam16x16 pin capacitance: the charge of every input pin's edges, awake and idle", HEAD,
+             ".param vdd=1.8", ".include ../cells/cam16x16.sp", ".include ../cells/cam_array.sp",
+             ".include ../cells/cam_row.sp", ".include ../build/cam_seq/cam_seq.sp", "",
+             "* SUPPLY", "vdd_macro vdd 0 {vdd}", "",
+             "* CLOCK", f"vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.3f}n {EDGE}n {EDGE}n "
+             f"{PERIOD / 2 - EDGE:.3f}n {PERIOD}n)", "", "* INPUTS"]
+    waves = pin_waves(cycles, rest)
+    lines += [f"v{pin} {pin} 0 {pwl(waves[pin])}" for pin in pins]
+    lines += ["", "* CHARGE METERS",
+              "* Each source's current charges 1 F, so the meter integrates with the simulator's own steps and method. A",
+              "* meas integ of the source current over the same windows gave se 4.05 fF on its rise and 5.03 fF on its",
+              "* fall, where these meters give 4.13 fF on both.",
+              *charge_meter("clk")]
+    for pin in pins:
+        lines += charge_meter(pin)
+    lines += ["", *macro(), "* The array starts cleared, so no latch starts metastable.", *cleared_array(), "",
+              ".ic v(vdd)={vdd}", ".save " + " ".join(saved), f".tran 0.1n {stop:.3f}n 0 {MAX_STEP}n uic", ""]
+
+    lines += [".control", "run", "meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
+              "let to_ff = 1e15 / vdd_level", "",
+              "* CLOCK PIN",
+              f"meas tran clk_before_rise find v(charge_clk) at={clock - 0.1:.3f}n",
+              f"meas tran clk_after_rise find v(charge_clk) at={clock - 0.1 + CLOCK_WINDOW:.3f}n",
+              f"meas tran clk_before_fall find v(charge_clk) at={clock + PERIOD / 2 - 0.1:.3f}n",
+              f"meas tran clk_after_fall find v(charge_clk) at={clock + PERIOD / 2 - 0.1 + CLOCK_WINDOW:.3f}n",
+              "let clk_rise_ff = (clk_after_rise - clk_before_rise) * to_ff",
+              "let clk_fall_ff = (clk_before_fall - clk_after_fall) * to_ff",
+              'echo "clk rise $&clk_rise_ff fall $&clk_fall_ff"', "let clk_cap_ff = max(clk_rise_ff, clk_fall_ff)", ""]
+
+    lines += ["* OTHER PINS",
+              "compose window_from values " + " ".join(f"{pin_window(pin, cycles):.3f}n" for pin in pins),
+              "compose rest_level values " + " ".join(str(rest[pin]) for pin in pins),
+              f"let rise_ff = vector({len(pins)})", f"let fall_ff = vector({len(pins)})", "let index = 0",
+              "foreach pin " + " ".join(pins),
+              "  let sign = 1 - 2 * rest_level[index]",
+              "  let start = window_from[index]",
+              f"  let middle = start + {PIN_WINDOW}e-9",
+              f"  let finish = middle + {PIN_WINDOW}e-9",
+              "  meas tran before find v(charge_$pin) at=$&start",
+              "  meas tran between find v(charge_$pin) at=$&middle",
+              "  meas tran after find v(charge_$pin) at=$&finish",
+              "  let first_ff = sign * (between - before) * to_ff",
+              "  let second_ff = sign * (between - after) * to_ff",
+              "  let rise = first_ff * (1 - rest_level[index]) + second_ff * rest_level[index]",
+              "  let fall = second_ff * (1 - rest_level[index]) + first_ff * rest_level[index]",
+              "  let rise_ff[index] = rise",
+              "  let fall_ff[index] = fall",
+              '  echo "$pin rise $&rise fall $&fall"',
+              "  let index = index + 1",
+              "end"]
+    for group, members in PIN_GROUPS.items():
+        low, high = pins.index(members[0]), pins.index(members[-1])
+        lines.append(f"let {group}_cap_ff = max(vecmax(rise_ff[{low},{high}]), vecmax(fall_ff[{low},{high}]))")
+    lines += ["let least_cap_ff = min(min(vecmin(rise_ff), vecmin(fall_ff)), min(clk_rise_ff, clk_fall_ff))", ""]
+
+    lines += ["* FLOOR", "* Every pin's charge over a window of the clock cycle in which only clk moves.",
+              "let floor_ff = 0", "foreach pin clk " + " ".join(pins),
+              f"  meas tran before find v(charge_$pin) at={clock + PIN_QUIET:.3f}n",
+              f"  meas tran after find v(charge_$pin) at={clock + PIN_QUIET + PIN_WINDOW:.3f}n",
+              "  let floor_ff = max(floor_ff, abs(after - before) * to_ff)", "end", ""]
+
+    span = f"from={clock - 1:.3f}n to={last:.3f}n"
+    lines += ["* IDLE", "* No command may be taken and VDDP must stay up until rst_n's own edges.",
+              f"meas tran eval_peak max v(xdut.eval) {span}", f"meas tran wr_peak max v(xdut.wr) {span}",
+              f"meas tran clr_peak max v(xdut.clr) {span}", f"meas tran msen_peak max v(xdut.msen) {span}",
+              f"meas tran ready_least min v(ready) {span}", f"meas tran vddp_least min v(xdut.vddp) {span}",
+              "let idle_errors = (eval_peak gt half) + (wr_peak gt half) + (clr_peak gt half) + (msen_peak gt half)"
+              " + (ready_least lt half) + (vddp_least lt 0.95 * vdd_level)", ""]
+    figures = [f"{group}_cap_ff" for group in ["clk", *PIN_GROUPS]] + ["least_cap_ff", "floor_ff", "idle_errors"]
+    lines += [f'echo "{name} = $&{name}"' for name in figures]
+    return finish(lines)
+
+
 DECKS = {"function": function_deck, "wake": wake_deck, "delay": delay_deck,
          "energy": energy_deck, "retention": retention_deck,
-         "setup_hold": setup_hold_deck}
+         "setup_hold": setup_hold_deck, "pin_caps": pin_caps_deck}
 
 
 def main(names):

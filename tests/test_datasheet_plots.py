@@ -65,3 +65,37 @@ def test_parse_wrdata_fails_without_time_points():
     header = (CASES / "datasheet_wrdata.txt").read_text().splitlines()[0]
     with pytest.raises(datasheet_plots.PlotError, match="no time point"):
         datasheet_plots.parse_wrdata(header + "\n", TRACES)
+
+
+# ENERGY SPLIT AND TRIM
+SPLIT = "block,label,count,pj\ncells,array cells,256,0.1720\nmatch_sa,match_sa,16,2.7235\nsearch_pj,macro supply,,2.8955\n"
+
+
+def test_read_split_gives_the_blocks_and_the_macro_supply(tmp_path):
+    path = tmp_path / "split.csv"
+    path.write_text(SPLIT)
+    blocks, total = datasheet_plots.read_split(path)
+    assert blocks == [("array cells", 0.172), ("match_sa", 2.7235)]
+    assert total == pytest.approx(2.8955)
+
+
+def test_a_split_without_its_total_fails(tmp_path):
+    path = tmp_path / "split.csv"
+    path.write_text(SPLIT.rsplit("search_pj", 1)[0])
+    with pytest.raises(datasheet_plots.PlotError, match="search_pj"):
+        datasheet_plots.read_split(path)
+
+
+def test_a_garbled_split_fails(tmp_path):
+    path = tmp_path / "split.csv"
+    path.write_text(SPLIT.replace("0.1720", "n/a"))
+    with pytest.raises(datasheet_plots.PlotError, match="garbled"):
+        datasheet_plots.read_split(path)
+
+
+def test_a_missing_split_fails_the_command(tmp_path):
+    assert datasheet_plots.main(["energy", str(tmp_path / "split.csv"), str(tmp_path / "plot.png")]) == 1
+
+
+def test_a_missing_model_run_fails_the_command(tmp_path):
+    assert datasheet_plots.main(["trim", str(tmp_path), str(tmp_path / "plot.png")]) == 1

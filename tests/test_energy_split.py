@@ -93,3 +93,31 @@ def test_build_refuses_a_missing_netlist(monkeypatch, tmp_path):
     monkeypatch.setattr(energy_split, "DECK", tmp_path / "energy.sp")
     with pytest.raises(FileNotFoundError, match="energy.sp"):
         energy_split.build()
+
+
+# THE EXTRACTED ROW
+def test_row_block_goes_by_the_nets_an_element_touches():
+    block = energy_split.row_block
+    assert block("X3 xbit12_db xbit12_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25".split()) == "cells"
+    assert block("X111 VDDP pre_n ml VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15".split()) == "ml_precharge"
+    assert block("X110 VDDP pre_n xsa_ref VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15".split()) == "match_sa"
+    assert block("Cw2 VDD bl0 5.91e-17".split()) == "write_driver"
+    assert block("Cw5 VDD slb3 5.91e-17".split()) == "sl_driver"
+    assert block("Cw7 VDDP ml 1e-17".split()) == "ml_precharge"
+    assert block("Cw0 VDD VDDP 1.371e-17".split()) == "row_rails"
+
+
+def test_row_block_refuses_a_net_with_no_block():
+    with pytest.raises(ValueError, match="a_12_34#"):
+        energy_split.row_block("Cw9 VDD a_12_34# 1e-17".split())
+
+
+def test_write_csv_ends_with_the_macro_supply(tmp_path):
+    energy = {block: 0.0 for block, _, _ in energy_split.BLOCKS}
+    energy["match_sa"] = 2.5
+    path = tmp_path / "split.csv"
+    energy_split.write_csv(energy, 2.5, path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "block,label,count,pj"
+    assert "match_sa,match_sa,16,2.5000" in lines
+    assert lines[-1] == "search_pj,macro supply,,2.5000"

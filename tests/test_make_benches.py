@@ -126,3 +126,92 @@ def test_wake_searches_match_every_word_once_with_both_levels_in_every_bit():
     deck = benches.wake_deck()
     wake = [line for line in deck.splitlines() if line.startswith("meas tran s") and "_0 find" in line]
     assert len(wake) == 4  # two searches, the write with a search and the idle cycle
+
+
+# PIN CAPACITANCE
+def pin_sources(deck):
+    return {line.split()[1]: line for line in deck.splitlines() if line.startswith("v") and " pwl(" in line}
+
+
+def test_pin_caps_drives_every_input_pin_from_its_own_source():
+    deck = benches.pin_caps_deck()
+    pins = [pin for pins in benches.PIN_GROUPS.values() for pin in pins]
+    assert len(pins) == 43 and len(set(pins)) == 43
+    sources = pin_sources(deck)
+    assert set(sources) == set(pins)
+    assert all(sources[pin].startswith(f"v{pin} {pin} 0 pwl(") for pin in pins)
+    assert "vclk clk 0 pulse(" in deck
+    assert "sky130_fd_sc_hd__buf" not in deck and "clkbuf" not in deck
+    for pin in ["clk", *pins]:
+        assert f"fcharge_{pin} charge_{pin} 0 v{pin} 1" in deck
+
+
+def test_pin_caps_edges_fall_in_quiet_clock_high_halves():
+    cycles = benches.pin_cycles()
+    waves = benches.pin_waves(cycles, benches.pin_rest_levels())
+    for pin, cycle in cycles.items():
+        rising_edge = benches.edge(cycle)
+        moves = [time for (time, level), (_, before) in zip(waves[pin][1:], waves[pin][:-1]) if level != before]
+        moves = [time for time in moves if time > benches.RESET_END]
+        assert len(moves) == 2
+        window = benches.pin_window(pin, cycles)
+        assert moves == pytest.approx([window + benches.PIN_LEAD, window + benches.PIN_LEAD + benches.PIN_WINDOW])
+        assert window >= rising_edge + benches.PIN_QUIET
+        # Both windows close before the clk pin's falling edge starts.
+        assert window + 2 * benches.PIN_WINDOW < rising_edge + benches.PERIOD / 2 - benches.EDGE / 2
+
+
+def test_pin_caps_shares_a_cycle_only_between_separate_blocks():
+    cycles = benches.pin_cycles()
+    group_of = {pin: group for group, pins in benches.PIN_GROUPS.items() for pin in pins}
+    by_cycle = {}
+    for pin, cycle in cycles.items():
+        by_cycle.setdefault(cycle, []).append(pin)
+    for pins in by_cycle.values():
+        groups = [group_of[pin] for pin in pins]
+        assert len(groups) == len(set(groups))
+        if set(groups) & {"rst_n", "sleep", "se", "we"}:
+            assert len(pins) == 1
+    assert benches.CLOCK_CYCLE not in by_cycle
+    assert benches.CLOCK_CYCLE >= benches.FIRST_COMMAND
+
+
+def test_pin_caps_resets_last_and_checks_idle_up_to_it():
+    cycles = benches.pin_cycles()
+    assert cycles["rst_n"] > max(cycle for pin, cycle in cycles.items() if pin != "rst_n")
+    deck = benches.pin_caps_deck()
+    reset = benches.pin_window("rst_n", cycles)
+    for signal in ["xdut.eval", "xdut.wr", "xdut.clr", "xdut.msen", "ready", "xdut.vddp"]:
+        line = next(line for line in deck.splitlines() if f" v({signal}) from=" in line)
+        assert line.endswith(f"to={reset:.3f}n")
+
+
+def test_pin_caps_pins_at_rest_high_fall_first():
+    rest = benches.pin_rest_levels()
+    assert rest["rst_n"] == 1
+    assert [rest[f"trim{index}"] for index in range(3)] == [benches.bit(benches.DEFAULT_TRIM, index) for index in range(3)]
+    waves = benches.pin_waves(benches.pin_cycles(), rest)
+    assert waves["rst_n"][:2] == [(0.0, 0), (benches.RESET_END, 1)]
+    for pin, levels in waves.items():
+        assert levels[-1][1] == rest[pin] and levels[-2][1] == 1 - rest[pin]
+
+
+def test_pin_caps_tables_follow_the_loop_and_every_figure_is_printed():
+    deck = benches.pin_caps_deck().splitlines()
+    loop = next(line for line in deck if line.startswith("foreach pin rst_n")).split()[2:]
+    windows = next(line for line in deck if line.startswith("compose window_from")).split()[3:]
+    levels = next(line for line in deck if line.startswith("compose rest_level")).split()[3:]
+    cycles, rest = benches.pin_cycles(), benches.pin_rest_levels()
+    assert windows == [f"{benches.pin_window(pin, cycles):.3f}n" for pin in loop]
+    assert levels == [str(rest[pin]) for pin in loop]
+    for group, pins in benches.PIN_GROUPS.items():
+        low, high = loop.index(pins[0]), loop.index(pins[-1])
+        assert loop[low:high + 1] == pins
+        assert f"let {group}_cap_ff = max(vecmax(rise_ff[{low},{high}]), vecmax(fall_ff[{low},{high}]))" in deck
+    for name in ["clk_cap_ff", *(f"{group}_cap_ff" for group in benches.PIN_GROUPS), "least_cap_ff", "floor_ff",
+                 "idle_errors"]:
+        assert f'echo "{name} = $&{name}"' in deck
+
+
+def test_pin_caps_is_one_of_the_decks():
+    assert benches.DECKS["pin_caps"] is benches.pin_caps_deck

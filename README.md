@@ -85,8 +85,8 @@ pulldown drawn without its high-Vt marker, caught by LVS) were caught in the sam
 retention bench averages the last 10 of 20 cycles, and the function deck limits its step to 0.2 ns (the notes on
 sign-off run time and solver accuracy). The model now takes its timing from block runs of the periphery and the
 replica (the note on the match-line model). The open items, which CI prints from signoff/pending, are the search
-energy, the trim's small range, a wake current budget at one crossing, the threshold's read time, the 200-sample
-T - d record, the model's long records, the energy split's failing read and the 30-minute aim for CI.
+energy and its room, the trim's small range, a wake current budget at one crossing, the threshold's read time, the
+200-sample T - d record, the 30-minute aim for CI and the release run.
 
 ## Set-up
 
@@ -98,7 +98,7 @@ make check    # runs the tests and the sign-off of every configuration in signof
 ```
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys, Icarus Verilog, the OpenROAD flow under
-`$FLOW_HOME`, pytest and gdstk from PyPI, KLayout's Python module for the layout pictures, and `signoff`, the
+`$FLOW_HOME`, pytest, gdstk and numpy from PyPI, KLayout's Python module for the layout pictures, and `signoff`, the
 sign-off command of this machine. `signoff run signoff/cam16x16.toml`
 runs every bench at every corner of the locked limits and compares the project with them. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the list of open items,
@@ -122,10 +122,13 @@ signoff/pending, which CI prints.
 Useful targets besides the two above: `make layout` (the unit row's GDS, which signoff checks and extracts),
 `make layout-png` (the pictures of it in doc/), `make row-stimulus` (the row bench's table, from five margin
 runs of the macro), `make cell-sweep` (pulldown length and compare width), `make blocks` (write
-and power-gate block decks at five corners), `make energy-split` (the energy bench's search by block),
+and power-gate block decks at five corners), `make energy-split` (the energy bench's search by block, on the
+drawn row as sign-off extracts it), `make model-records` (the model's margin against trim code, supply and
+temperature at 27 corners, and its rate of wrong decisions against the detector's and sense amplifiers' offsets),
+`make pin-caps` (the input pin capacitances at tt),
 `make crossings` (each block's shortest bench at the crossings of supply, temperature and passives),
 `make mismatch-200` (the combined mismatch bench at 200 samples; run it apart from sign-off),
 `make logic-bench`, `make flow-bench`, `make behavioural-check` (the behavioural model in Icarus on the
-function and wake benches' vectors), `make datasheet-plots` (the datasheet's plots from a fresh margin run; it needs
-matplotlib from PyPI), and `make levels` and `make benches`, which rewrite the generated netlists
+function and wake benches' vectors), `make datasheet-plots` (the datasheet's plots from fresh margin, model and
+energy-split runs; it needs matplotlib from PyPI), and `make levels` and `make benches`, which rewrite the generated netlists
 and decks.

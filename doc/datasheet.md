@@ -43,12 +43,30 @@ restores the lines.
 | setup of sleep to the rising edge | 1.0 ns (the clock gate's latch) |
 | hold of every input after the rising edge | 0.3 ns |
 | output load | 10 fF |
+| input capacitance, clk | 18.64 fF |
+| input capacitance, se, we | 4.14 fF |
+| input capacitance, key, addr, wdata | 1.61 fF |
+| input capacitance, sleep | 2.56 fF |
+| input capacitance, rst_n | 3.96 fF |
+| input capacitance, trim | 1.11 fF |
+| peak supply current from the sleep pin's fall to the end of wake | 13.0 mA at sf (6.1 to 13.0 mA over the five corners) |
 
 These windows are what the setup and hold bench drives. Every input carries its value only from its setup before
 the clk pin's edge to 0.3 ns after it, and the complement outside, through writes and searches with 0, 1 and 16
-mismatched bits. It read every vector right at tt, ss, ff, fs and sf in the sign-off run of commit 37aef67, where
-the longest setup that a pin had was 0.495 ns (ss) and the longest hold 0.286 ns (sf). The input latches close on a clock taken from the clk pin two
+mismatched bits. It read every vector right at tt, ss, ff, fs and sf in the clean-clone sign-off run of commit
+27476b7, where the longest setup that a pin had was 0.495 ns (ss) and the longest hold 0.286 ns (sf). The peak wake
+current is the wake bench's, in the same run. The input latches close on a clock taken from the clk pin two
 gates after it, and reopen only after the cycle's evaluate and write phases have ended.
+
+An input capacitance is the charge that an ideal source with a 0.1 ns edge delivers to the pin over one edge,
+divided by the supply, and the table gives the largest over the rise, the fall and the pins of the row. The figures
+are from the pin capacitance bench, run once by `make pin-caps` at tt (1.8 V, 25 C) on the worktree of commit
+67fcd5d, which held the bench uncommitted. The macro is awake and idle with the clock running. Each pin moves in the
+clock-high half of an idle cycle, after the clk pin's own activity has settled, and shares that cycle at most with
+pins of other blocks. No command is taken, and rst_n moves last because its fall resets the sequencer. The clk
+figure is taken over the edges of a cycle in which no other pin moves. Rise and fall agree within 0.001 fF on every
+pin but clk (18.63 and 18.64 fF), sleep (2.51 and 2.56 fF) and rst_n (3.86 and 3.96 fF), and a pin that does not
+move takes at most 0.003 fF over the same window.
 
 ## Trim
 
@@ -83,8 +101,9 @@ about 3 uA more (a hand deck of the early latch clock's review; not simulated in
 
 ## Plots
 
-`make datasheet-plots` draws these from a fresh `signoff sim` run of the margin bench at the five corners, with the
-extracted row in every word and the periphery from its schematics.
+`make datasheet-plots` draws these from fresh runs: `signoff sim` of the margin bench and of the model bench at the
+five corners, and `make energy-split` at tt, each with the extracted row in every word and the periphery from its
+schematics. The drawn row's plot is under Layout.
 
 ![One search at ss](plot_search_ss.png)
 
@@ -105,7 +124,24 @@ The margin after trim and at the mid code at each corner (same run), against the
 | fs | 1.62 V, 85 C | 386.12 | 387.62 |
 | sf | 1.98 V, -40 C | 420.41 | 423.43 |
 
-The energy split is not plotted yet, because `make energy-split` read one search vector wrong on the same worktree.
+![Margin against trim code](plot_margin_trim.png)
+
+The margin at msen against the trim code at each corner, from the match-line model (lines) with its own timing
+from block runs of the replica, the detector and the periphery, and the transistors' margin at the decks' code 2
+(crosses, the model bench's one-search reference array): `signoff sim signoff/cam16x16.toml model` at the five
+corners on the worktree of commit 67fcd5d, extracted row, periphery from its schematics. The model is within 6.5%
+of the transistors at code 2 at every corner (4.23, 6.42, 2.13, 5.14 and 5.39% at tt, ss, ff, fs and sf), and its
+trim rule picks code 2 at every corner, as the transistors' does. Codes 0 to 7 move the margin by 6 (ss) to 14 mV (sf), so
+the trim takes up little of the replica's spread (trim_range on the list of open items).
+
+![Search energy by block](plot_energy_split.png)
+
+The energy of the measured search at tt (every word missing in all 16 bits, key inverted) by block, from `make
+energy-split` on the worktree of commit 67fcd5d: the energy deck with every block's supply behind its own 0 V source,
+the extracted row in every word and the periphery from its schematics. The blocks sum to 9.168 pJ, the macro
+supply's own figure in the same run and the energy bench's 9.17 pJ in the clean-clone run of commit 27476b7. The
+search-line drivers carry their lines and the compare nodes behind them, and the sense amplifiers their reference,
+latch and output. The note on search energy by block gives the table.
 
 ## Behavioural model
 

@@ -3,12 +3,20 @@
 The energy bench reads one figure, the charge of the macro's supply over the measured search (35 to 45 ns, key
 inverted against 16 words that then miss in all 16 bits). To see where it goes, `make energy-split` runs a copy of
 the same deck in which every block draws its supply through its own 0 V source. The script
-(scripts/energy_split.py) writes copies of cam16x16, cam_array, cam_row and the synthesised cam_seq into
-build/energy_split, with each instance's VDD or VDDP pin moved onto a node of its block, runs ngspice at tt with
-the kit library and prints the table. Nothing in the circuit changes except the sources and a 1 fF capacitor on the ideal supply (see the failures
-below), so the sum of the
-blocks and the macro's own supply charge must agree, and the script fails if they differ by more than 0.5% or a
-vector is wrong.
+(scripts/energy_split.py) writes copies of cam16x16, cam_array, the drawn row as sign-off extracts it (`signoff
+extract`, capacitance only) and the synthesised cam_seq into build/energy_split, with each element's VDD or VDDP pin
+moved onto a node of its block, runs ngspice at tt with the kit library, prints the table and writes it to
+build/energy_split/split.csv for the datasheet's plot. Nothing in the circuit changes except the sources and a 1 fF
+capacitor on the ideal supply (see the failures below), so the sum of the blocks and the macro's own supply charge
+must agree, and the script fails if they differ by more than 0.5% or a vector is wrong.
+
+The extracted row is flat, so its elements go to a block by the nets that they touch. The match line's precharge
+device (gate pre_n, drain ml) has a row of its own, so the drawn row's one VDDP pin, which feeds the precharge and
+the sense amplifier, is split between the two in the copy. Every other element on ml, match or a node of the sense
+amplifier counts under match_sa, and an element on a bit's own nodes under the array cells. A wiring capacitor from
+a supply to a driven net counts with the block that drives that net: the search lines' with sl_driver, the bit
+lines' with write_driver, pre_n's with phase_gen, msen's with replica_ml, clr's and clamp's with cam_seq, and the
+line's own with ml_precharge. Capacitors between the supplies are the row rails.
 
 Each row is the block's supply charge times VDD, so a block on VDDP is charged for what its current costs the VDD
 supply. power_gate's row is its VDD charge less the charge it hands on to VDDP, which leaves the header's own loss.
@@ -26,8 +34,46 @@ The VDDP blocks sum to the header's output, so the rows add up to the macro supp
 | clock gate | the kit's dlclkp cell inside cam_seq, which drives gclk |
 | cam_seq | the rest of the sequencer |
 | VDDP wire | the 20 fF estimate on VDDP |
+| row rails | on the drawn row, the wiring capacitance between its VDD, VDDP and VSS |
 
-## Results
+## Results on the drawn row
+
+`make energy-split` on the worktree of commit 67fcd5d (the script changed to split the extracted row, nothing that
+sign-off reads changed), at tt, 1.8 V, 25 C. The energy bench's figure in the clean-clone sign-off run of commit
+27476b7 was 9.17 pJ, and the split deck gave the same 9.168 pJ, so the split is of the circuit that sign-off judges.
+Vector errors were 0. Run time 1 min 44 s.
+
+| Block | Count | pJ | Share |
+|---|---|---|---|
+| array cells | 256 | 0.172 | 1.9% |
+| ml_precharge | 16 | 0.369 | 4.0% |
+| match_sa | 16 | 2.724 | 29.7% |
+| replica_ml | 1 | 1.064 | 11.6% |
+| sl_driver | 17 | 3.446 | 37.6% |
+| write_driver | 16 | -0.011 | -0.1% |
+| wl_decoder | 1 | -0.001 | 0.0% |
+| phase_gen | 1 | 1.253 | 13.7% |
+| power_gate | 1 | 0.001 | 0.0% |
+| VDDP wire | 1 | 0.000 | 0.0% |
+| row rails | 16 | 0.000 | 0.0% |
+| cam_seq | 1 | 0.094 | 1.0% |
+| clock gate | 1 | 0.057 | 0.6% |
+| sum of the blocks | | 9.168 | |
+| macro supply (search_pj) | | 9.168 | |
+
+Against the schematic split of the smaller sense amplifier (below), the sense end (ml_precharge and match_sa) grew
+from 2.236 to 3.093 pJ, sl_driver from 3.278 to 3.446 pJ, phase_gen from 1.045 to 1.253 pJ and replica_ml from
+0.828 to 1.064 pJ; those columns also predate the early latch clock (note on input hold), after which the write
+drivers' and the decoder's latches no longer toggle on a search, so their rows fell from 0.42 and 0.06 pJ to about
+zero. The drawn row's wiring is in the row's blocks and in the drivers of the lines that cross it.
+
+The bench's figure is ngspice's integral of the supply current over its saved time points (meas integ). A copy of
+the split deck with a charge meter on the supply (a current-controlled source into a 1 F capacitor, which the solver
+integrates as it integrates every other charge) gave 9.063 pJ over the same window against the integral's 9.168 pJ,
+1.2% lower (hand run at tt on the same worktree). The pin capacitance bench met the same kind of difference on much
+smaller charges (datasheet, Timing). The rows here are integrals, as the bench's figure is.
+
+## Results on the schematic row
 
 Every column is a run of `python3 scripts/energy_split.py` at tt (1.8 V, 25 C). At commit 7f91a09 the energy
 bench gave 9.2862 pJ and the split 9.286 pJ, so the split deck is the same circuit as the bench. The second column
@@ -77,3 +123,8 @@ Vector errors were 0 in all three runs.
 - **Slow read-in.** Without sign-off's ngspice settings (ng_nomodcheck, ngbehavior=hsa and others) the deck was
   still reading in after 3 minutes on a loaded machine, where sign-off's own energy run reads in within a minute.
   The script's .spiceinit now sets what sign-off sets.
+- **A vector read wrong on the schematic row.** Once the energy deck stored its words through initial conditions
+  on the extracted row's flat node names (xbitN_d), the split, which still ran the schematic row, renamed them to
+  the schematic's (xbitN.d). At commit 27476b7 it gave 6.094 pJ, small negative rows for the array cells and the
+  power gate, and one wrong vector, against sign-off's 9.17 pJ. The split now runs the extracted row, as sign-off
+  does, and takes the deck unchanged.
