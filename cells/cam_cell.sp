@@ -14,8 +14,8 @@ xax_db blb wl db VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.083 as=0.083 pd=
 * COMPARE
 * x = sl when d is high, slb when d is low, so x is a weak high on a match and a hard 0 on a mismatch.
 * Low-Vt pass devices lift the weak high, which is the matched pulldown's guard.
-xcp_d  sl  d  x VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.09 as=0.09 pd=1.5 ps=1.5  $ 205 mV of guard, lighter search lines than 0.84
-xcp_db slb db x VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.09 as=0.09 pd=1.5 ps=1.5
+xcp_d  sl  d  x VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14  $ 166 mV of guard; 0.48 pJ a search less than 0.6 um
+xcp_db slb db x VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
 
 * MATCH LINE PULLDOWN
 * High-Vt PMOS, long enough to hold the matched-cell guard at fs, hot; the line stops near |Vtp| above ground.

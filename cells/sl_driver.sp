@@ -24,32 +24,33 @@ xkl_p   key_l  key_n VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 * ISOLATION AND SELECT
 * drive_sl = (eval & ~key) | clamp and drive_slb = (eval & key) | clamp, each an AOI21 and an inverter.
 * A clamp forces the drivers to output the low that the clamp holds, so nothing fights on wake.
-xa_sl_n1 a_sl eval   s1   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16  $ stacked pair, twice the width
-xa_sl_n2 s1   key_n  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
+xa_sl_n1 a_sl eval   s1   VSS  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.1 pd=1.84 ps=0.95  $ stacked pair, 1.5 times the width: eval's load is on every search
+xa_sl_n2 s1   key_n  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1 as=0.18 pd=0.95 ps=1.84
 xa_sl_n3 a_sl clamp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xa_sl_p1 a_sl eval   t1   VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=2.52 ps=1.56
-xa_sl_p2 a_sl key_n  t1   VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=2.52 ps=1.56
-xa_sl_p3 t1   clamp  VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.37 pd=1.56 ps=2.52
-xd_sl_n  d_sl a_sl   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.16 as=0.16 pd=1.7 ps=1.7
-xd_sl_p  d_sl a_sl   VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.32 as=0.32 pd=2.8 ps=2.8  $ fanout 4 into the line driver
+xa_sl_p1 a_sl eval   t1   VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
+xa_sl_p2 a_sl key_n  t1   VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
+xa_sl_p3 t1   clamp  VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
+xd_sl_n  d_sl a_sl   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd_sl_p  d_sl a_sl   VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ fanout 3 into the line driver
 
-xa_slb_n1 a_slb eval  s2   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
-xa_slb_n2 s2    key_l VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
+xa_slb_n1 a_slb eval  s2   VSS  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.1 pd=1.84 ps=0.95
+xa_slb_n2 s2    key_l VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1 as=0.18 pd=0.95 ps=1.84
 xa_slb_n3 a_slb clamp VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xa_slb_p1 a_slb eval  t2   VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=2.52 ps=1.56
-xa_slb_p2 a_slb key_l t2   VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.19 pd=2.52 ps=1.56
-xa_slb_p3 t2    clamp VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.19 as=0.37 pd=1.56 ps=2.52
-xd_slb_n  d_slb a_slb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.16 as=0.16 pd=1.7 ps=1.7
-xd_slb_p  d_slb a_slb VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.32 as=0.32 pd=2.8 ps=2.8
+xa_slb_p1 a_slb eval  t2   VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
+xa_slb_p2 a_slb key_l t2   VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.16
+xa_slb_p3 t2    clamp VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.16 ps=2.26
+xd_slb_n  d_slb a_slb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd_slb_p  d_slb a_slb VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 
 * LINE DRIVERS
 * About 20 fF of drawn line and 16 compare devices. Sized down from 3 and 4 um once the drawn rows' lines came in
-* lighter than their estimate, which saved 0.36 pJ a search (search delay 2.29 ns at ss, before msen was delayed).
-xsl_n  sl  d_sl  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.3 as=0.58 pd=2.6 ps=4.6
-xsl_p  sl  d_sl  VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 nf=2 ad=0.4 as=0.78 pd=3.3 ps=6.0  $ restores every x within precharge
-xslb_n slb d_slb VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.3 as=0.58 pd=2.6 ps=4.6
-xslb_p slb d_slb VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 nf=2 ad=0.4 as=0.78 pd=3.3 ps=6.0
+* lighter than their estimate, which saved 0.36 pJ a search, and again from 2 and 2.7 um with the 0.42 um compare
+* devices, which with the smaller select gates above saved 0.35 pJ (note on search energy by block).
+xsl_n  sl  d_sl  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.225 as=0.435 pd=2.1 ps=3.6
+xsl_p  sl  d_sl  VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.3 as=0.58 pd=2.6 ps=4.6  $ restores every x within precharge
+xslb_n slb d_slb VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.225 as=0.435 pd=2.1 ps=3.6
+xslb_p slb d_slb VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.3 as=0.58 pd=2.6 ps=4.6
 
 * SLEEP CLAMPS
 * Gated from VDD, so they hold the lines low while VDDP is off.

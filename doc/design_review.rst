@@ -408,8 +408,13 @@ in signoff/pending.
    * - R27
      - Search energy 9.17 pJ at tt with the extracted row against 8 pJ.
      - serious
-     - Open.
-     - listed in signoff/pending (search_energy_pj, energy_room)
+     - Open. `make energy-split` now splits the search on the drawn row as sign-off extracts it, with the precharge
+       and the sense amplifier apart (9.168 pJ at commit c28749a). Three sizing attempts on the whole macro, all kept,
+       brought it to 8.34 pJ at tt: compare devices 0.42 um (guard 165.8 mV at fs, 1.98 V, 85 C), search-line drivers
+       1.5 and 2.0 um, and smaller select gates on eval. Margin, combined mismatch, search delay, setup and hold and
+       wake held at their tightest corners (`signoff sim` runs of each bench). The rest is mostly the sense
+       amplifiers' reset, the compare nodes and pre_n, and needs a change to the architecture.
+     - listed in signoff/pending (search_energy_pj, energy_room); doc/notes/energy-split.md
    * - R28
      - The crossings and the 200-sample combined mismatch had not run on the drawn row.
      - minor

@@ -31,6 +31,7 @@ GAP_D, GAP_DB = 2.61, 3.09  # li cross-couple in the gap between the latch strip
 # Right block: the compare pair under the match-line pulldown
 COMPARE = 3.4  # x of the compare pair's shared node x, and of the pulldown's gate
 N_COMPARE, P_PULLDOWN = 2.2, 3.65
+COMPARE_W = 0.42  # the compare pair's width, as in cam_cell
 VSS_STRAP = 4.33  # li from the pulldown's drain down to the substrate tap
 
 # COLUMNS
@@ -89,15 +90,15 @@ def cam_cell(lib):
 
     # COMPARE
     # The middle contact is wide, so the node x can rise to the pulldown's gate between the two gate contacts.
-    c_cols, c_gates = strip(cell, COMPARE - 0.715, N_COMPARE, 0.6, [0.15, 0.15], gaps=[None, 0.55, None])  # xcp_d, xcp_db
+    c_cols, c_gates = strip(cell, COMPARE - 0.715, N_COMPARE, COMPARE_W, [0.15, 0.15], gaps=[None, 0.55, None])  # xcp_d, xcp_db
     sl_x, x_col, slb_contact = c_cols
     slb_x = SLB_LINE
     for span, track in zip(c_gates, (D_TRACK, DB_TRACK)):
-        centre = gate(cell, span, track, N_COMPARE + 0.6 + ENDCAP, pad_y=track)
+        centre = gate(cell, span, track, N_COMPARE + COMPARE_W + ENDCAP, pad_y=track)
         mcon(cell, centre[0], track)
     for x in (sl_x, slb_contact):
-        mcon(cell, x, N_COMPARE + 0.3)
-        via1(cell, x, N_COMPARE + 0.3)
+        mcon(cell, x, N_COMPARE + COMPARE_W / 2)
+        via1(cell, x, N_COMPARE + COMPARE_W / 2)
 
     # latch nodes to the compare gates
     mcon(cell, d_col, D_TRACK)
@@ -121,7 +122,7 @@ def cam_cell(lib):
     rect(cell, NWELL, 0, WELL_EDGE, PITCH, HEIGHT + 0.2)
     rect(cell, NSDM, 0, 0.34 + IMPLANT, PITCH, WELL_EDGE)
     rect(cell, PSDM, 0, WELL_EDGE, PITCH, HEIGHT - 0.34 - IMPLANT)
-    rect(cell, LVTN, COMPARE - 0.715 - WELL, N_COMPARE - WELL, COMPARE + 0.715 + WELL, N_COMPARE + 0.6 + WELL)
+    rect(cell, LVTN, COMPARE - 0.715 - WELL, N_COMPARE - WELL, COMPARE + 0.715 + WELL, N_COMPARE + COMPARE_W + WELL)
     rect(cell, HVTP, COMPARE - 0.515 - WELL, P_PULLDOWN - WELL, COMPARE + 0.515 + WELL, P_PULLDOWN + 0.6 + WELL)
     # The taps and their li reach the row's edges, so a row mirrored onto this one shares them.
     tap(cell, 0, 0, PITCH, 0.34, well=False)

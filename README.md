@@ -88,6 +88,46 @@ replica (the note on the match-line model). The open items, which CI prints from
 energy and its room, the trim's small range, a wake current budget at one crossing, the threshold's read time, the
 200-sample T - d record, the 30-minute aim for CI and the release run.
 
+## Release
+
+`signoff run --release` judges the release bars, where nothing may stand open. It ran on each configuration on a
+clean clone of commit 67fcd5d (three simulations at a time, 62.6 minutes and 184 minutes of CPU for cam16x16).
+cam_row ended SIGNOFF PASS. cam16x16 ended SIGNOFF FAIL on its one open row, the search energy (9.17 pJ at tt then,
+against 8), so the macro is not released. Its output, with the notes left out:
+
+```
+$ signoff run signoff/cam_row.toml --release
+signoff 1.6c: cam_row (analog, sky130); logs in build/signoff/cam_row
+N/A   lef          not laid out, so not checked: cam_cell, ml_precharge, match_sa; no block is handed over with a LEF
+N/A   rebuilt      no [[rebuilt]] view is listed
+PASS  lock         2 of 2 items passed, 0 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 4 s
+PASS  spec         2 of 2 items passed, 7 s
+N/A   goals        no [[goal]] has a bound
+PASS  faults       1 of 1 items passed, 2 s
+figures: cam_row.area_um2=544.13
+SIGNOFF PASS cam_row: 6 passed; not applicable: lef, rebuilt, goals
+
+$ signoff run signoff/cam16x16.toml --release
+signoff 1.6c: cam16x16 (models, sky130); logs in build/signoff/cam16x16
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
+N/A   rebuilt      no [[rebuilt]] view is listed
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
+PASS  lock         2 of 2 items passed, 0 s
+FAIL  spec         29 of 30 items passed, 3668 s
+        fail search_energy_pj: 9.16892 pJ (at most 8) at tt [open: on the extracted row the search takes 9.17 pJ at tt against 8 (7.29 pJ on the schematic); three attempts on the drawn row gave 9.31 pJ (the bit cell's wiring cut), 8.95 pJ (and search-line drivers sized for the lighter lines) and 9.46 pJ (the sense end's shield alone); what is left is mostly the compare nodes that every search of this pattern discharges, the sense amplifiers' reset and the match lines' precharge, which carry the margin and the threshold's sigma (note on the drawn row)]
+N/A   goals        no [[goal]] has a bound
+PASS  faults       3 of 3 items passed, 86 s
+SIGNOFF FAIL cam16x16 (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+Later commits changed the cell's compare devices, the search-line drivers and their select gates for the search
+energy (8.34 pJ at tt in the runs of the note on search energy by block); the release has not been run again since.
+
 ## Set-up
 
 On a fresh machine two commands do all the set-up:

@@ -43,3 +43,12 @@ against 8.16 pJ with 0.84 um, both `signoff sim` runs on the macro with the smal
 with 16 pulldowns and the early input clock merged. The low-Vt device is smooth in width from 0.42 to 0.84 um at
 every section of the kit (hand operating points), so 0.6 um is not near a bin edge of the kind that broke the
 pulldown.
+
+## Third choice, for the search energy
+
+With the search energy over its row on the drawn row, the compare devices went from 0.6 to 0.42 um, the kit's
+smallest width, spending more of the guard. The guard bench gives 165.8 mV at fs, 1.98 V, 85 C (was 205.5 mV), still
+the worst of its 20 points, and the energy bench at tt 8.688 pJ against 9.169 pJ, with the drawn row in every word
+(`signoff sim` runs of each bench on the worktree, the row redrawn with the narrower strip and passing DRC and LVS).
+The margin, the combined mismatch rows and the search delay at ss moved by less than 1.5 mV and 15 ps (note on
+search energy by block, attempts).

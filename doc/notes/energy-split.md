@@ -73,6 +73,72 @@ integrates as it integrates every other charge) gave 9.063 pJ over the same wind
 1.2% lower (hand run at tt on the same worktree). The pin capacitance bench met the same kind of difference on much
 smaller charges (datasheet, Timing). The rows here are integrals, as the bench's figure is.
 
+## Attempts on the whole macro
+
+The search energy must come under 7.6 pJ at tt on the drawn row, so that the blocks still to be drawn have room
+under the 8 pJ row. Each attempt below is a sizing change (no change to the architecture), run on the worktree with
+`signoff sim signoff/cam16x16.toml BENCH --corner C` on the drawn and extracted row, and checked on the benches that
+it can move at the corner where each is tightest. They are cumulative, each on top of the one before.
+
+| Attempt | Change | search_energy_pj at tt | Kept |
+|---|---|---|---|
+| before | commit c28749a | 9.169 (release run of 67fcd5d, same circuit) | |
+| 1 | the cell's compare devices 0.42 um wide, from 0.6 (schematic and drawn row) | 8.688 | yes |
+| 2 | the search-line drivers 1.5 and 2.0 um (nf 2), from 2 and 2.7 um | 8.586 | yes |
+| 3 | the select gates that eval drives 0.63 and 0.84 um, from 0.84 and 1.26 um, and their inverter 0.42 and 0.84 um, from 0.56 and 1.12 um | 8.338 | yes |
+
+The split after each kept attempt (`python3 scripts/energy_split.py` on copies of the worktree at each attempt, with
+the row extracted after attempt 1; vector errors 0 in every run, and the totals equal the energy bench's figures):
+
+| Block | Before (c28749a) | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| array cells | 0.172 | 0.027 | 0.105 | 0.027 |
+| ml_precharge | 0.369 | 0.385 | 0.376 | 0.373 |
+| match_sa | 2.724 | 2.708 | 2.731 | 2.700 |
+| replica_ml | 1.064 | 1.044 | 1.042 | 1.053 |
+| sl_driver | 3.446 | 3.107 | 2.948 | 2.866 |
+| write_driver and wl_decoder | -0.013 | 0.000 | -0.012 | -0.002 |
+| phase_gen | 1.253 | 1.261 | 1.259 | 1.188 |
+| power_gate, VDDP wire, row rails | 0.001 | 0.003 | -0.015 | -0.015 |
+| cam_seq and the clock gate | 0.151 | 0.152 | 0.151 | 0.149 |
+| macro supply | 9.168 | 8.687 | 8.585 | 8.337 |
+
+What each moved, at the corners where the rows are tightest:
+
+| Row | Before | After attempt 1 | After attempt 3 |
+|---|---|---|---|
+| matched-cell guard, fs 1.98 V 85 C (mV) | 205.5 | 165.8 | 165.8 (the guard bench holds the cell only) |
+| margin at ss (mV) | 258.6 | 260.1 | 258.4 |
+| f - T and T - d at ss (mV) | 148.8, 109.8 | 149.6, 110.5 | 148.3, 110.1 |
+| combined mismatch at ss, f - T and T - d, mean less 3 sigma of 30 (mV) | 102.9, 85.3 | 102.8, 86.2 | 101.7, 85.8 |
+| combined mismatch at fs, f - T and T - d (mV) | 203.0, 114.8 | | 198.6, 113.2 |
+| margin at fs, ff (mV) | 386.1, 532.3 | 383.6, 535.3 | 381.0, 532.0 |
+| search delay at ss (ns) | 2.735 | 2.721 | 2.698 |
+| setup and hold bench at ss: errors, setup, hold (ns) | 0, 0.495, 0.286 (sf) | | 0, 0.495, 0.283 |
+| wake at ss (ns), errors | 22.61, 0 | | 22.61, 0 |
+
+The "before" column is the clean-clone sign-off run of commit 27476b7 (the README's table). The planted fault of
+standard-Vt compare devices still fails the guard row (29.0 mV at fs, 1.98 V, 85 C, on a patched copy).
+
+Attempt 1 spends 40 mV of the guard, which stays 15.8 mV over its 150 mV row at its worst point; the margin rows
+did not move. Attempts 2 and 3 take load off the search lines' drivers and off eval, which toggles into 34 select
+gates on every search; the search delay at ss fell by 23 ps, because the lighter drivers' gates let d_sl move sooner.
+
+## Where the rest goes, and what is left
+
+After attempt 3 the search is 8.34 pJ, 0.34 pJ over the row and 0.74 pJ over the 7.6 pJ that would leave room. By
+the split after attempt 3: the sense amplifiers take 2.7 pJ, 170 fJ each,
+the same as 52 fF switched through the full supply each, in the reset of their tail, input and latch nodes (with 10 fF
+of drawn wiring on hit_n and miss_n, the shielded pair); pre_n's four-stage driver and its load of 33 precharge
+devices take about 0.75 pJ of phase_gen's 1.19 (by gate and drain area, not simulated); the replica line, its detector and the msen driver into 16 sense
+amplifier tails 1.05 pJ; the 256 compare nodes, restored on every search of this pattern, about 1.4 pJ of
+sl_driver's 2.87 (by estimate from gate area and extracted wiring). The sizes left (the precharge devices, pre_n's driver, the latch clocks, the sense amplifier's tail)
+hold about 0.1 pJ each by the same estimate, none of them was tried, and each would move a row that is tight (the
+setup of 0.495 ns against 0.5, the threshold's sigma, T - d at ss). The next step is a change to the architecture, read first by a fresh reviewer: a
+sense amplifier that does not reset its whole latch every search, a lower swing on pre_n or the search lines, or
+the sense end's wiring drawn again. Three attempts of sizing on the whole macro leave the row at 8.34 pJ, which
+stands in signoff/pending with this analysis.
+
 ## Results on the schematic row
 
 Every column is a run of `python3 scripts/energy_split.py` at tt (1.8 V, 25 C). At commit 7f91a09 the energy
