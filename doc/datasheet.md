@@ -137,11 +137,11 @@ the trim takes up little of the replica's spread (trim_range on the list of open
 ![Search energy by block](plot_energy_split.png)
 
 The energy of the measured search at tt (every word missing in all 16 bits, key inverted) by block, from `make
-energy-split` on the worktree of commit 67fcd5d: the energy deck with every block's supply behind its own 0 V source,
-the extracted row in every word and the periphery from its schematics. The blocks sum to 9.168 pJ, the macro
-supply's own figure in the same run and the energy bench's 9.17 pJ in the clean-clone run of commit 27476b7. The
-search-line drivers carry their lines and the compare nodes behind them, and the sense amplifiers their reference,
-latch and output. The note on search energy by block gives the table.
+energy-split` on the worktree of commit e9ca223 (before it was committed, same circuit): the energy deck with every
+block's supply behind its own 0 V source, the extracted row in every word and the periphery from its schematics. The
+blocks sum to 8.337 pJ, the macro supply's own figure in the same run, against the energy bench's 8.338 pJ in a
+`signoff sim` run of the same worktree. The search-line drivers carry their lines and the compare nodes behind them,
+and the sense amplifiers their reference, latch and output. The note on search energy by block gives the table.
 
 ## Behavioural model
 
