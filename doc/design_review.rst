@@ -438,6 +438,15 @@ match-line model). The planted fault that doubles the replica's trim unit moves 
 Run time
 --------
 
+The clean-clone `.ci/run` of commit 57eb2bf (empty HOME, held to two cores with taskset, two simulations at a time)
+passed in 86.2 minutes with 171 minutes of CPU (166 user, 4 system). From the file times of the run folders: function
+3,242 s, combined mismatch 2,217 s for 120 samples, wake 1,329 s, setup and hold 961 s, model 689 s, delay 439 s,
+retention 439 s, margin 437 s, sense 164 s, flow 112 s, energy 92 s, guard 4 s. No bench changed against commit
+27476b7; the changes between the two are the sizing for the search energy and the docs, and the whole-macro
+runs took less time. The cause was not traced.
+
+Earlier run, commit 27476b7:
+
 The clean-clone `.ci/run` of commit 27476b7 (empty HOME, held to two cores with taskset, so sign-off ran two
 simulations at a time) passed in 96.1 minutes with 190 minutes of CPU (185 user, 5 system), inside CI's 120 minutes
 and the 200-minute budget. From the file times of the run folders: function 3,586 s, combined mismatch 2,566 s for

@@ -35,8 +35,8 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
 
 The unit row (16 cells, the match-line precharge and the sense amplifier) is drawn and extracted; every other block
 is still a schematic with estimated wire loads. In every whole-macro run each of the 16 words is the extracted row.
-All figures are from the run of `make check` on a clean clone of commit 27476b7 with an empty HOME (`.ci/run` held
-to two cores, two simulations at a time, 96.1 minutes, 190 minutes of CPU). `signoff run signoff/cam16x16.toml` ended
+All figures are from the run of `make check` on a clean clone of commit 57eb2bf with an empty HOME (`.ci/run` held
+to two cores, two simulations at a time, 86.2 minutes, 171 minutes of CPU). `signoff run signoff/cam16x16.toml` ended
 SIGNOFF OPEN, with only the search energy failing, which is on the list of open items, and
 `signoff run signoff/cam_row.toml` ended SIGNOFF PASS.
 
@@ -46,27 +46,27 @@ SIGNOFF OPEN, with only the search energy failing, which is on the list of open 
 | Search errors, whole macro | 0 | 0 | all five corners | met |
 | Search errors at typical | 0 | 0 | tt | met |
 | Search errors read 3.0 ns after the clk pin (project row) | 0 | 0 | all five corners | met |
-| Match to one-mismatch margin at msen, after trim | at least 150 mV | 258.6 mV | ss (tt 393.7, fs 386.1, sf 420.4, ff 532.3) | met |
-| The same margin on the drawn row alone, cam_row | at least 150 mV | 258.9 mV | ss (tt 394.3, fs 385.9, sf 421.1, ff 532.9) | met |
-| Margin at the mid code (datasheet figure) | none | 260.6 to 533.8 mV | ss to ff | measured |
+| Match to one-mismatch margin at msen, after trim | at least 150 mV | 258.4 mV | ss (tt 393.1, fs 381.0, sf 419.7, ff 532.0) | met |
+| The same margin on the drawn row alone, cam_row | at least 150 mV | 258.5 mV | ss (tt 393.2, fs 380.7, sf 419.8, ff 532.1) | met |
+| Margin at the mid code (datasheet figure) | none | 260.5 to 534.4 mV | ss to ff | measured |
 | Trim code that the rule picks, held by the decks (project row) | exactly 2 | 2 | all five corners | met |
 | Sense threshold sigma, 30 mismatch samples | at most 20 mV | 11.3 mV | tt | met |
-| f - T and T - d at msen (project rows) | at least 75 mV | 148.8 and 109.8 mV | ss | met |
-| f - T with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 102.9 mV | ss (tt 157.8, fs 203.0, ff 232.0) | met |
-| T - d with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 85.3 mV | ss (fs 114.8, tt 164.0, ff 221.6) | met |
-| Search delay, clock edge to a valid vector | at most 3.0 ns | 2.735 ns | ss | met |
-| Search delay, stretch | at most 2.0 ns | 1.702 ns | tt | met (stretch) |
-| Search energy, every word missing in all 16 bits | at most 8 pJ | 9.17 pJ | tt | open |
+| f - T and T - d at msen (project rows) | at least 75 mV | 148.3 and 110.1 mV | ss | met |
+| f - T with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 101.7 mV | ss (tt 156.2, fs 198.6, ff 231.7) | met |
+| T - d with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 85.8 mV | ss (fs 113.2, tt 164.2, ff 221.8) | met |
+| Search delay, clock edge to a valid vector | at most 3.0 ns | 2.698 ns | ss | met |
+| Search delay, stretch | at most 2.0 ns | 1.678 ns | tt | met (stretch) |
+| Search energy, every word missing in all 16 bits | at most 8 pJ | 8.34 pJ | tt | open |
 | Setup and hold bench errors and msen errors (project rows) | 0 | 0 and 0 | all five corners | met |
 | Setup and hold that the pins had in that bench (project rows) | at most 0.5 and 0.3 ns | 0.495 and 0.286 ns | ss and sf | met |
-| Wake to the first correct vector | at most 30 ns | 22.61 ns | ss (tt 21.58, ff 21.13, fs 21.97, sf 21.34) | met |
+| Wake to the first correct vector | at most 30 ns | 22.61 ns | ss (tt 21.52, ff 21.12, fs 21.94, sf 21.33) | met |
 | Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners | met |
-| Retention current, all 256 bits held | at most 5 uA | 0.955 uA | ff (VDDP from 0.9 V) | met |
-| Matched-cell guard (project row) | at least 150 mV | 205.5 mV | fs, 1.98 V, 85 C | met |
+| Retention current, all 256 bits held | at most 5 uA | 0.953 uA | ff (VDDP from 0.9 V) | met |
+| Matched-cell guard (project row) | at least 150 mV | 165.8 mV | fs, 1.98 V, 85 C | met |
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
 | Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |
-| Model margin against the transistors, model timing from block runs | at most 15% | 6.42% | ss (tt 4.23, ff 2.13, fs 5.14, sf 5.39) | met |
-| Model's trim unit on the replica line (project row) | 3 to 5 fF | 3.885 fF | tt | met |
+| Model margin against the transistors, model timing from block runs | at most 15% | 6.65% | ss (tt 4.59, ff 1.51, fs 6.04, sf 5.84) | met |
+| Model's trim unit on the replica line (project row) | 3 to 5 fF | 3.886 fF | tt | met |
 | Behavioural model against the function and wake vectors, Icarus (project row) | 0 | 0 | 32 vectors | met |
 
 The drawn row's own margin comes from a bench of two drawn rows whose inputs replay what the macro's schematic
@@ -75,8 +75,10 @@ moved off their neighbours (match line 14.2 fF, search lines 0.84 fF a row), the
 the lighter lines, the sense amplifier's latch outputs got a shield and a longer latch NMOS (the threshold's sigma
 fell from 21.4 to 11.3 mV), msen is held back by two slow inverters after the replica (0.47 ns at ss, read first in
 the design review's section on the sense enable delay), and the sense amplifier's width ratio is 0.70. The search
-energy fell from 9.48 to 9.17 pJ and is still over its 8 pJ row after three attempts, which the note on the drawn row
-gives with their runs.
+energy fell from 9.48 to 9.17 pJ on the drawn row (three attempts, in the note on the drawn row), and then to 8.34 pJ
+with three sizing attempts on the whole macro: compare devices 0.42 um wide, which take the matched-cell guard from
+205.5 to 165.8 mV, search-line drivers of 1.5 and 2.0 um, and smaller select gates on eval. It is still over its
+8 pJ row; the note on search energy by block gives the split after each attempt and what is left.
 
 The planted faults (standard-Vt compare devices, caught by the guard bench; the replica's trim unit drawn at twice
 its width, caught by the model's trim unit row; ready held low in WAKE, caught by the logic bench; the match-line

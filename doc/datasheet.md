@@ -49,12 +49,12 @@ restores the lines.
 | input capacitance, sleep | 2.56 fF |
 | input capacitance, rst_n | 3.96 fF |
 | input capacitance, trim | 1.11 fF |
-| peak supply current from the sleep pin's fall to the end of wake | 13.0 mA at sf (6.1 to 13.0 mA over the five corners) |
+| peak supply current from the sleep pin's fall to the end of wake | 13.0 mA at sf (5.8 to 13.0 mA over the five corners) |
 
 These windows are what the setup and hold bench drives. Every input carries its value only from its setup before
 the clk pin's edge to 0.3 ns after it, and the complement outside, through writes and searches with 0, 1 and 16
 mismatched bits. It read every vector right at tt, ss, ff, fs and sf in the clean-clone sign-off run of commit
-27476b7, where the longest setup that a pin had was 0.495 ns (ss) and the longest hold 0.286 ns (sf). The peak wake
+57eb2bf, where the longest setup that a pin had was 0.495 ns (ss) and the longest hold 0.286 ns (sf). The peak wake
 current is the wake bench's, in the same run. The input latches close on a clock taken from the clk pin two
 gates after it, and reopen only after the cycle's evaluate and write phases have ended.
 
@@ -78,21 +78,21 @@ code to use, up to 7. The margin bench picks its code by this rule.
 
 ## Electrical figures
 
-Figures from the run of `make check` on a clean clone of commit 27476b7 (two cores), with the extracted unit row in every word
+Figures from the run of `make check` on a clean clone of commit 57eb2bf (two cores), with the extracted unit row in every word
 and every other block a schematic with estimated wire loads. Rows marked open miss their limit and stand on the
 list of open items.
 
 | Figure | Value | Corner |
 |---|---|---|
-| search delay, clk to a valid vector | 2.735 ns | ss, 1.62 V, -40 C |
-| search delay | 1.702 ns | tt, 1.8 V, 25 C |
-| search energy, every word missing in all 16 bits, key inverted | 9.17 pJ (open, limit 8 pJ) | tt |
-| match to one-mismatch margin at msen, trim code 2 | 258.6 to 532.3 mV | ss to ff |
-| the same margin with every block's mismatch, mean less 3 sigma of f - T and of T - d | 102.9 and 85.3 mV | ss, 30 samples |
+| search delay, clk to a valid vector | 2.698 ns | ss, 1.62 V, -40 C |
+| search delay | 1.678 ns | tt, 1.8 V, 25 C |
+| search energy, every word missing in all 16 bits, key inverted | 8.34 pJ (open, limit 8 pJ) | tt |
+| match to one-mismatch margin at msen, trim code 2 | 258.4 to 532.0 mV | ss to ff |
+| the same margin with every block's mismatch, mean less 3 sigma of f - T and of T - d | 101.7 and 85.8 mV | ss, 30 samples |
 | sense threshold below VDDP, 30 samples | sigma 11.3 mV | tt |
-| wake, sleep pin low to the first correct vector | 21.13 to 22.61 ns | ff to ss |
+| wake, sleep pin low to the first correct vector | 21.12 to 22.61 ns | ff to ss |
 | peak supply current on wake | 13.0 mA | sf |
-| retention current, clock running | 0.955 uA | ff, 1.98 V, 85 C |
+| retention current, clock running | 0.953 uA | ff, 1.98 V, 85 C |
 | trim code chosen by the rule above | 2 | every process corner at 25 C, 1.8 V |
 
 The retention current is the macro's own VDD current. In sleep the clk pin still drives about 17 fF of gates on the

@@ -117,7 +117,7 @@ What each moved, at the corners where the rows are tightest:
 | setup and hold bench at ss: errors, setup, hold (ns) | 0, 0.495, 0.286 (sf) | | 0, 0.495, 0.283 |
 | wake at ss (ns), errors | 22.61, 0 | | 22.61, 0 |
 
-The "before" column is the clean-clone sign-off run of commit 27476b7 (the README's table). The planted fault of
+The "before" column is the clean-clone sign-off run of commit 27476b7. The planted fault of
 standard-Vt compare devices still fails the guard row (29.0 mV at fs, 1.98 V, 85 C, on a patched copy).
 
 Attempt 1 spends 40 mV of the guard, which stays 15.8 mV over its 150 mV row at its worst point; the margin rows

@@ -123,3 +123,7 @@ trim search stops at the first correct code, which is code 0, so it already runs
 
 With these cuts the clean-clone `.ci/run` of commit 27476b7, held to two cores with taskset (two simulations at a
 time), passed in 96.1 minutes and 190 minutes of CPU (design review, run time).
+
+The clean-clone run of commit 57eb2bf, held to two cores in the same way, passed in 86.2 minutes and 171 minutes of
+CPU; no bench changed against 27476b7, only the sizing for the search energy, and the whole-macro runs were shorter
+(design review, run time).
