@@ -93,18 +93,19 @@ energy and its room, the trim's small range, a wake current budget at one crossi
 ## Release
 
 `signoff run --release` judges the release bars, where nothing may stand open. It ran on each configuration on a
-clean clone of commit 67fcd5d (three simulations at a time, 62.6 minutes and 184 minutes of CPU for cam16x16).
-cam_row ended SIGNOFF PASS. cam16x16 ended SIGNOFF FAIL on its one open row, the search energy (9.17 pJ at tt then,
-against 8), so the macro is not released. Its output, with the notes left out:
+clone of commit 9bc2115, after the sizing for the search energy (four simulations at a time on eight cores, 46.9
+minutes and 183 minutes of CPU for cam16x16). cam_row ended SIGNOFF PASS. cam16x16 ended SIGNOFF FAIL on its one
+open row, the search energy (8.34 pJ at tt against 8), so the macro is not released. An earlier release run on
+commit 67fcd5d, before that sizing, ended the same way at 9.17 pJ. The output, with the notes left out:
 
 ```
 $ signoff run signoff/cam_row.toml --release
 signoff 1.6c: cam_row (analog, sky130); logs in build/signoff/cam_row
-N/A   lef          not laid out, so not checked: cam_cell, ml_precharge, match_sa; no block is handed over with a LEF
 N/A   rebuilt      no [[rebuilt]] view is listed
+N/A   lef          not laid out, so not checked: cam_cell, ml_precharge, match_sa; no block is handed over with a LEF
 PASS  lock         2 of 2 items passed, 0 s
-PASS  lvs          1 of 1 items passed, 2 s
-PASS  pex          1 of 1 items passed, 2 s
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  pex          1 of 1 items passed, 1 s
 PASS  drc          1 of 1 items passed, 4 s
 PASS  spec         2 of 2 items passed, 7 s
 N/A   goals        no [[goal]] has a bound
@@ -114,21 +115,18 @@ SIGNOFF PASS cam_row: 6 passed; not applicable: lef, rebuilt, goals
 
 $ signoff run signoff/cam16x16.toml --release
 signoff 1.6c: cam16x16 (models, sky130); logs in build/signoff/cam16x16
-N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
-N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
-N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
 N/A   rebuilt      no [[rebuilt]] view is listed
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
 N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the macro is judged by its specification rows on transistor-level benches and has no Liberty view
 PASS  lock         2 of 2 items passed, 0 s
-FAIL  spec         29 of 30 items passed, 3668 s
-        fail search_energy_pj: 9.16892 pJ (at most 8) at tt [open: on the extracted row the search takes 9.17 pJ at tt against 8 (7.29 pJ on the schematic); three attempts on the drawn row gave 9.31 pJ (the bit cell's wiring cut), 8.95 pJ (and search-line drivers sized for the lighter lines) and 9.46 pJ (the sense end's shield alone); what is left is mostly the compare nodes that every search of this pattern discharges, the sense amplifiers' reset and the match lines' precharge, which carry the margin and the threshold's sigma (note on the drawn row)]
+FAIL  spec         29 of 30 items passed, 2739 s
+        fail search_energy_pj: 8.33794 pJ (at most 8) at tt [open: on the extracted row the search takes 8.34 pJ at tt against 8 (9.17 pJ before the attempts on the whole macro); three sizing attempts on the whole macro gave 8.69 pJ (compare devices 0.42 um), 8.59 pJ (search-line drivers 1.5 and 2.0 um) and 8.34 pJ (the select gates on eval), all kept; what is left is 2.7 pJ in the sense amplifiers' reset, about 1.4 pJ in the compare nodes, about 0.75 pJ in pre_n and its 33 precharge devices and 1.05 pJ in the replica and msen, and the next step is a change to the architecture (note on search energy by block, attempts and analysis; earlier attempts on the drawn row in the note on the drawn row)]
 N/A   goals        no [[goal]] has a bound
-PASS  faults       3 of 3 items passed, 86 s
+PASS  faults       3 of 3 items passed, 76 s
 SIGNOFF FAIL cam16x16 (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
-
-Later commits changed the cell's compare devices, the search-line drivers and their select gates for the search
-energy (8.34 pJ at tt in the runs of the note on search energy by block); the release has not been run again since.
 
 ## Set-up
 

@@ -123,6 +123,14 @@ threshold's own, and 200 samples give 12.1 mV where the 30 of the sign-off row g
 signoff/pending. The threshold's sigma also depends on when the decision is read (note on the sense threshold),
 and moving T down would trade f - T, which has 30 mV to spare here, for T - d.
 
+### After the sizing for the search energy
+
+`make mismatch-200 JOBS=3` at ss on commit 9bc2115 (compare devices 0.42 um, lighter search-line drivers and select
+gates; note on search energy by block), beside a release run, gave f - T of 104.3 mV and T - d of 72.7 mV as mean
+less three sigma (sigma 15.6 and 12.2 mV), against 105.1 and 72.4 mV before. The ranges over the 200 samples were
+110.2 to 191.5 mV for f - T and 79.0 to 138.1 mV for T - d, the threshold's sigma 12.2 mV, and no read was wrong.
+The T - d miss is unchanged and stays in signoff/pending; the make target ends in an error for it, as it should.
+
 ### On the schematic
 
 The run at ss on its own at commit 5b225e9 (schematic rows), five samples at a time:
