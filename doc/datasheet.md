@@ -109,8 +109,8 @@ schematics. The drawn row's plot is under Layout.
 
 One search at ss (1.62 V, -40 C) at trim code 2: the match lines of the matched word and of the word with one
 mismatch at the far end of its line, VDDP and msen. The dotted line marks where msen reaches a tenth of the supply,
-where the margin is read. The lines are 259 mV apart there, against the 258.58 mV of the margin bench. After msen the
-sense amplifiers pull both lines further down. Run on the worktree of commit 0f2fb15.
+where the margin is read. The lines are 258 mV apart there, against the 258.42 mV of the margin bench. After msen the
+sense amplifiers pull both lines further down. Run on commit da6fcab.
 
 ![Margin by corner](plot_margin_corners.png)
 
@@ -118,29 +118,29 @@ The margin after trim and at the mid code at each corner (same run), against the
 
 | Corner | Supply, temperature | Margin after trim (mV) | Margin at the mid code (mV) |
 |---|---|---|---|
-| tt | 1.8 V, 25 C | 393.65 | 395.98 |
-| ss | 1.62 V, -40 C | 258.58 | 260.58 |
-| ff | 1.98 V, 85 C | 532.29 | 533.78 |
-| fs | 1.62 V, 85 C | 386.12 | 387.62 |
-| sf | 1.98 V, -40 C | 420.41 | 423.43 |
+| tt | 1.8 V, 25 C | 393.11 | 394.63 |
+| ss | 1.62 V, -40 C | 258.42 | 260.48 |
+| ff | 1.98 V, 85 C | 531.97 | 534.40 |
+| fs | 1.62 V, 85 C | 381.04 | 382.26 |
+| sf | 1.98 V, -40 C | 419.72 | 422.12 |
 
 ![Margin against trim code](plot_margin_trim.png)
 
 The margin at msen against the trim code at each corner, from the match-line model (lines) with its own timing
 from block runs of the replica, the detector and the periphery, and the transistors' margin at the decks' code 2
 (crosses, the model bench's one-search reference array): `signoff sim signoff/cam16x16.toml model` at the five
-corners on the worktree of commit 67fcd5d, extracted row, periphery from its schematics. The model is within 6.5%
-of the transistors at code 2 at every corner (4.23, 6.42, 2.13, 5.14 and 5.39% at tt, ss, ff, fs and sf), and its
-trim rule picks code 2 at every corner, as the transistors' does. Codes 0 to 7 move the margin by 6 (ss) to 14 mV (sf), so
-the trim takes up little of the replica's spread (trim_range on the list of open items).
+corners on commit da6fcab, extracted row, periphery from its schematics. The model is within 7% of the transistors
+at code 2 at every corner (4.59, 6.65, 1.51, 6.04 and 5.84% at tt, ss, ff, fs and sf), and its trim rule picks code
+2 at every corner, as the transistors' does. Codes 0 to 7 move the margin by 7 (ss) to 14 mV (sf), so the trim takes
+up little of the replica's spread (trim_range on the list of open items).
 
 ![Search energy by block](plot_energy_split.png)
 
 The energy of the measured search at tt (every word missing in all 16 bits, key inverted) by block, from `make
-energy-split` on the worktree of commit e9ca223 (before it was committed, same circuit): the energy deck with every
+energy-split` on commit da6fcab: the energy deck with every
 block's supply behind its own 0 V source, the extracted row in every word and the periphery from its schematics. The
-blocks sum to 8.337 pJ, the macro supply's own figure in the same run, against the energy bench's 8.338 pJ in a
-`signoff sim` run of the same worktree. The search-line drivers carry their lines and the compare nodes behind them,
+blocks sum to 8.337 pJ, the macro supply's own figure in the same run, against the energy bench's 8.338 pJ in the
+clean-clone sign-off run of commit 57eb2bf, the same circuit. The search-line drivers carry their lines and the compare nodes behind them,
 and the sense amplifiers their reference, latch and output. The note on search energy by block gives the table.
 
 ## Behavioural model
