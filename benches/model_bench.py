@@ -365,16 +365,22 @@ def run_deck(runner, name, body):
 
 # MODEL
 
+def periphery_times(figures):
+    """(compare edge, pre_n's release, the compare node's fall) in s on the reference timeline."""
+    edge = REFERENCE.edge_ns * 1e-9
+    return edge, edge + figures["pre_ns"] * 1e-9, edge + figures["compare_ns"] * 1e-9
+
+
 def predict(runner, vdd, tag=""):
     """Block runs at the runner's corner and the model's figures for every code: {code: (t_msen, f, d, trip slope,
-    f slope, d slope)} with times in s and levels in V, and the detector and the row's line."""
+    f slope, d slope)} with times in s and levels in V, the detector, the row's line, the block tables and the
+    periphery's figures."""
     log = run_deck(runner, f"model_periphery{tag}", periphery_deck(vdd))
     figures = dict(zip(PERIPHERY, figures_of(log, PERIPHERY, "the periphery run")))
     tables = parse_tables(log)
     tables.update(code_tables(parse_tables(run_deck(runner, f"model_replica{tag}", replica_deck(vdd)))))
     detector = detector_parameters(tables, figures["vddp_v"])
-    edge = REFERENCE.edge_ns * 1e-9
-    t_pre, t_compare = edge + figures["pre_ns"] * 1e-9, edge + figures["compare_ns"] * 1e-9
+    edge, t_pre, t_compare = periphery_times(figures)
     if not 0 < t_pre <= t_compare:
         raise RuntimeError(f"periphery timing out of order: pre_n {t_pre}, compare {t_compare}")
 
@@ -390,7 +396,7 @@ def predict(runner, vdd, tag=""):
         timing = cam_model.Timing(t_pre=t_pre, t_mismatch=t_compare, t_msen=t_msen)
         results[code] = (t_msen - edge, cam_model.fall(line, timing), cam_model.droop(line, timing), trip_slope,
                          cam_model.slope_at(line, timing, True), cam_model.slope_at(line, timing, False))
-    return results, detector, line, tables
+    return results, detector, line, tables, figures
 
 
 def model_trim_code(results, threshold):
@@ -419,7 +425,7 @@ def main():
                                  "the sense threshold run")
 
     # MODEL AT THE CORNER
-    results, detector, line, tables = predict(runner, vdd)
+    results, detector, line, tables, _ = predict(runner, vdd)
     model_msen, model_fall, model_droop, trip_slope, fall_slope, droop_slope = results[DEFAULT_TRIM]
     model_margin = (model_fall - model_droop) * 1000
     transistor_margin = fall_mv - droop_mv

@@ -111,7 +111,7 @@ def main():
     vdd, _ = runner.corner()
     trip_sigma = model_bench.TRIP_SIGMA.get(os.environ.get("SIGNOFF_PROCESS", ""), model_bench.TRIP_SIGMA_OTHER)
 
-    results, detector, line, tables = model_bench.predict(runner, vdd)
+    results, detector, line, tables, figures = model_bench.predict(runner, vdd)
     threshold_log = model_bench.run_deck(runner, "model_threshold", margin.threshold_deck())
     (threshold_mv,) = model_bench.figures_of(threshold_log, ["threshold_mv"], "the sense threshold run")
     threshold = threshold_mv / 1000
@@ -129,11 +129,7 @@ def main():
     print(f"t_minus_d_mv = {below:.2f}")
 
     # The periphery run's timing, as predict() takes it.
-    periphery_log = (runner.folder / "model_periphery.log").read_text()
-    figures = dict(zip(model_bench.PERIPHERY, model_bench.figures_of(periphery_log, model_bench.PERIPHERY,
-                                                                     "the periphery run")))
-    edge = model_bench.REFERENCE.edge_ns * 1e-9
-    t_pre, t_compare = edge + figures["pre_ns"] * 1e-9, edge + figures["compare_ns"] * 1e-9
+    edge, t_pre, t_compare = model_bench.periphery_times(figures)
     replica = model_bench.replica_parameters(tables, figures, DEFAULT_TRIM)
     own_msen, _ = cam_model.sense_time(replica, detector, t_compare)
     if abs(own_msen - edge - t_msen) > 1e-12:

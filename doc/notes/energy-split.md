@@ -194,3 +194,8 @@ Vector errors were 0 in all three runs.
   the schematic's (xbitN.d). At commit 27476b7 it gave 6.094 pJ, small negative rows for the array cells and the
   power gate, and one wrong vector, against sign-off's 9.17 pJ. The split now runs the extracted row, as sign-off
   does, and takes the deck unchanged.
+- **The planted faults stopped applying.** The patches for standard-Vt compare devices and for the pulldown drawn
+  without its high-Vt marker carried the old compare width (0.6 um) in their context lines, so after attempt 1
+  `patch --dry-run` refused both. They were written again against the new sizes with the same change; the guard
+  fault still drops the guard to 29.0 mV at fs, 1.98 V, 85 C (guard bench on a patched copy), and sign-off caught
+  every planted fault in the clean-clone run of commit 57eb2bf.
