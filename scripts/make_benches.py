@@ -405,7 +405,7 @@ def retention_deck():
 
 # SETUP AND HOLD
 SETUP = 0.5  # ns before the clk pin's rising edge, every command input
-SLEEP_SETUP = 1.0  # ns; sleep also passes the clock gate's latch
+SLEEP_SETUP = 1.0  # ns; sleep reaches the state register through a hold delay cell
 HOLD = 0.3  # ns after the edge, every input
 # The input buffers (buf_2) and the clock's (clkbuf_4) differ in delay, so a pin's window is not its source's. At ss
 # the pins opened up to 0.079 ns earlier, against the clk pin, than their sources. The sources open later and close

@@ -34,7 +34,8 @@ SystemVerilog sequencer gates the clock and the periphery supply in sleep.
 ## Results
 
 The unit row (16 cells, the match-line precharge and the sense amplifier) is drawn and extracted; every other block
-is still a schematic with estimated wire loads. In every whole-macro run each of the 16 words is the extracted row.
+is still a schematic with estimated wire loads, and the sequencer's kit cells come from the kit's schematic netlists,
+which carry no junction or wiring capacitance. In every whole-macro run each of the 16 words is the extracted row.
 All figures are from the run of `make check` on a clean clone of commit 57eb2bf with an empty HOME (`.ci/run` held
 to two cores, two simulations at a time, 86.2 minutes, 171 minutes of CPU). `signoff run signoff/cam16x16.toml` ended
 SIGNOFF OPEN, with only the search energy failing, which is on the list of open items, and
@@ -50,7 +51,7 @@ SIGNOFF OPEN, with only the search energy failing, which is on the list of open 
 | The same margin on the drawn row alone, cam_row | at least 150 mV | 258.5 mV | ss (tt 393.2, fs 380.7, sf 419.8, ff 532.1) | met |
 | Margin at the mid code (datasheet figure) | none | 260.5 to 534.4 mV | ss to ff | measured |
 | Trim code that the rule picks, held by the decks (project row) | exactly 2 | 2 | all five corners | met |
-| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 11.3 mV | tt | met |
+| Sense threshold sigma, 30 mismatch samples | at most 20 mV | 11.3 mV | tt, pre_n and msen from 0.1 ns edges through 200 ohm, faster than the macro's own, whose edges give a larger sigma | met |
 | f - T and T - d at msen (project rows) | at least 75 mV | 148.3 and 110.1 mV | ss | met |
 | f - T with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 101.7 mV | ss (tt 156.2, fs 198.6, ff 231.7) | met |
 | T - d with every block's mismatch, mean less 3 sigma of 30 samples (project row) | at least 75 mV | 85.8 mV | ss (fs 113.2, tt 164.2, ff 221.8) | met |
@@ -61,7 +62,7 @@ SIGNOFF OPEN, with only the search energy failing, which is on the list of open 
 | Setup and hold that the pins had in that bench (project rows) | at most 0.5 and 0.3 ns | 0.495 and 0.286 ns | ss and sf | met |
 | Wake to the first correct vector | at most 30 ns | 22.61 ns | ss (tt 21.52, ff 21.12, fs 21.94, sf 21.33) | met |
 | Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners | met |
-| Retention current, all 256 bits held | at most 5 uA | 0.953 uA | ff (VDDP from 0.9 V) | met |
+| Retention current, all 256 bits held | at most 5 uA | 0.953 uA | ff (VDDP from 0.9 V), with the kit cells' schematic netlists, without the junction and wiring capacitance that raises it | met |
 | Matched-cell guard (project row) | at least 150 mV | 165.8 mV | fs, 1.98 V, 85 C | met |
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
 | Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |
@@ -73,22 +74,24 @@ The drawn row's own margin comes from a bench of two drawn rows whose inputs rep
 periphery hands a row at each corner (the note on the drawn row). Since the first drawing, the bit cell's wires were
 moved off their neighbours (match line 14.2 fF, search lines 0.84 fF a row), the search-line drivers were sized for
 the lighter lines, the sense amplifier's latch outputs got a shield and a longer latch NMOS (the threshold's sigma
-fell from 21.4 to 11.3 mV), msen is held back by two slow inverters after the replica (0.47 ns at ss, read first in
-the design review's section on the sense enable delay), and the sense amplifier's width ratio is 0.70. The search
-energy fell from 9.48 to 9.17 pJ on the drawn row (three attempts, in the note on the drawn row), and then to 8.34 pJ
-with three sizing attempts on the whole macro: compare devices 0.42 um wide, which take the matched-cell guard from
-205.5 to 165.8 mV, search-line drivers of 1.5 and 2.0 um, and smaller select gates on eval. It is still over its
-8 pJ row; the note on search energy by block gives the split after each attempt and what is left.
+fell from 21.4 to 11.3 mV on the sense bench), msen is held back by two slow inverters after the replica (0.47 ns at
+ss, read first in the design review's section on the sense enable delay), and the sense amplifier's width ratio is
+0.70. The search energy fell from 9.48 to 9.17 pJ on the drawn row (three attempts, in the note on the drawn row),
+and then to 8.34 pJ with three sizing attempts on the whole macro: compare devices 0.42 um wide, which take the
+matched-cell guard from 205.5 to 165.8 mV, search-line drivers of 1.5 and 2.0 um, and smaller select gates on eval.
+It is still over its 8 pJ row; the note on search energy by block gives the split after each attempt and what is
+left.
 
 The planted faults (standard-Vt compare devices, caught by the guard bench; the replica's trim unit drawn at twice
 its width, caught by the model's trim unit row; ready held low in WAKE, caught by the logic bench; the match-line
 pulldown drawn without its high-Vt marker, caught by LVS) were caught in the same run, and
-`signoff run signoff/cam_row.toml` ended SIGNOFF PASS. The other rows of the table were read from the same run. To fit two cores, the wake bench matches every word with two searches, the
-retention bench averages the last 10 of 20 cycles, and the function deck limits its step to 0.2 ns (the notes on
-sign-off run time and solver accuracy). The model now takes its timing from block runs of the periphery and the
-replica (the note on the match-line model). The open items, which CI prints from signoff/pending, are the search
-energy and its room, the trim's small range, a wake current budget at one crossing, the threshold's read time, the
-200-sample T - d record, the 30-minute aim for CI and the release run.
+`signoff run signoff/cam_row.toml` ended SIGNOFF PASS. The other rows of the table were read from the same run. To
+fit two cores, the wake bench matches every word with two searches, the retention bench averages the last 10 of 20
+cycles, and the function deck limits its step to 0.2 ns (the notes on sign-off run time and solver accuracy). The
+model now takes its timing from block runs of the periphery and the replica (the note on the match-line model). The
+open items, which CI prints from signoff/pending, are the search energy and its room, the trim's small range, a wake
+current budget at one crossing, the threshold's read time, the 200-sample T - d record, the sequencer's kit cells
+without junction or wiring capacitance, the 30-minute aim for CI and the release run.
 
 ## Release
 

@@ -40,7 +40,7 @@ restores the lines.
 |---|---|
 | clock period | 10 ns |
 | setup of se, we, key, addr, wdata to the rising edge | 0.5 ns |
-| setup of sleep to the rising edge | 1.0 ns (the clock gate's latch) |
+| setup of sleep to the rising edge | 1.0 ns with the kit cells' schematic netlists, which carry no junction or wiring capacitance. With that capacitance, a sleep request with 1.0 ns of setup at ss is missed and taken at the next edge, where a command is executed. |
 | hold of every input after the rising edge | 0.3 ns |
 | output load | 10 fF |
 | input capacitance, clk | 18.64 fF |
@@ -51,12 +51,15 @@ restores the lines.
 | input capacitance, trim | 1.11 fF |
 | peak supply current from the sleep pin's fall to the end of wake | 13.0 mA at sf (5.8 to 13.0 mA over the five corners) |
 
-These windows are what the setup and hold bench drives. Every input carries its value only from its setup before
-the clk pin's edge to 0.3 ns after it, and the complement outside, through writes and searches with 0, 1 and 16
+These windows are what the setup and hold bench drives. Every input carries its value only from its setup before the
+clk pin's edge to 0.3 ns after it, and the complement outside, through writes and searches with 0, 1 and 16
 mismatched bits. It read every vector right at tt, ss, ff, fs and sf in the clean-clone sign-off run of commit
-57eb2bf, where the longest setup that a pin had was 0.495 ns (ss) and the longest hold 0.286 ns (sf). The peak wake
-current is the wake bench's, in the same run. The input latches close on a clock taken from the clk pin two
-gates after it, and reopen only after the cycle's evaluate and write phases have ended.
+57eb2bf, where the longest setup that a pin had was 0.495 ns (ss) and the longest hold 0.286 ns (sf). That bench
+holds sleep low at every command edge, so it takes no sleep entry at a setup edge. The sleep pin reaches the state
+register through a hold delay cell (dlygate4sd3) and the next-state logic, and that path, not the clock gate's
+latch, sets its setup. The delay cell is slowed by its own junction and wiring capacitance. The peak wake current is
+the wake bench's, in the same run. The input latches close on a clock taken from the clk pin two gates after it, and
+reopen only after the cycle's evaluate and write phases have ended.
 
 An input capacitance is the charge that an ideal source with a 0.1 ns edge delivers to the pin over one edge,
 divided by the supply, and the table gives the largest over the rise, the fall and the pins of the row. The figures
@@ -78,9 +81,9 @@ code to use, up to 7. The margin bench picks its code by this rule.
 
 ## Electrical figures
 
-Figures from the run of `make check` on a clean clone of commit 57eb2bf (two cores), with the extracted unit row in every word
-and every other block a schematic with estimated wire loads. Rows marked open miss their limit and stand on the
-list of open items.
+Figures from the run of `make check` on a clean clone of commit 57eb2bf (two cores), with the extracted unit row in
+every word, every other block a schematic with estimated wire loads, and the sequencer's kit cells from the kit's
+schematic netlists. Rows marked open miss their limit and stand on the list of open items.
 
 | Figure | Value | Corner |
 |---|---|---|
@@ -89,15 +92,16 @@ list of open items.
 | search energy, every word missing in all 16 bits, key inverted | 8.34 pJ (open, limit 8 pJ) | tt |
 | match to one-mismatch margin at msen, trim code 2 | 258.4 to 532.0 mV | ss to ff |
 | the same margin with every block's mismatch, mean less 3 sigma of f - T and of T - d | 101.7 and 85.8 mV | ss, 30 samples |
-| sense threshold below VDDP, 30 samples | sigma 11.3 mV | tt |
+| sense threshold below VDDP, 30 samples, pre_n and msen from 0.1 ns edges through 200 ohm, faster than the macro's own, which give a larger sigma | sigma 11.3 mV | tt |
 | wake, sleep pin low to the first correct vector | 21.12 to 22.61 ns | ff to ss |
 | peak supply current on wake | 13.0 mA | sf |
-| retention current, clock running | 0.953 uA | ff, 1.98 V, 85 C |
+| retention current, clock running, with the kit cells' schematic netlists (no junction or wiring capacitance, which raises it, since the figure is the clock's switching in the sequencer) | 0.953 uA | ff, 1.98 V, 85 C |
 | trim code chosen by the rule above | 2 | every process corner at 25 C, 1.8 V |
 
-The retention current is the macro's own VDD current. In sleep the clk pin still drives about 17 fF of gates on the
-unpowered VDDP (the input latch clock and the phase gates), which at 100 MHz and 1.98 V costs the clock's driver
-about 3 uA more (a hand deck of the early latch clock's review; not simulated in sign-off).
+The retention current is the macro's own VDD current. In sleep the clk pin still drives the sequencer's clock gate
+and the gates on the unpowered VDDP (the input latch clock and the phase gates), and its driver pays for that
+charge. With the pin's 18.64 fF of the timing table (measured awake, at tt), that is 18.64 fF x 1.98 V x 100 MHz =
+3.7 uA at 1.98 V and 100 MHz, which the retention row does not count. The pin's capacitance in sleep was not measured.
 
 ## Plots
 
