@@ -141,7 +141,7 @@ make check    # runs the tests and the sign-off of every configuration in signof
 ```
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys, Icarus Verilog, the OpenROAD flow under
-`$FLOW_HOME`, pytest, gdstk and numpy from PyPI, KLayout's Python module for the layout pictures, and `signoff`, the
+`$FLOW_HOME`, pytest, gdstk, numpy and matplotlib from PyPI, KLayout's Python module for the layout pictures, and `signoff`, the
 sign-off command of this machine. `signoff run signoff/cam16x16.toml`
 runs every bench at every corner of the locked limits and compares the project with them. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the list of open items,
@@ -173,5 +173,5 @@ temperature at 27 corners, and its rate of wrong decisions against the detector'
 `make mismatch-200` (the combined mismatch bench at 200 samples; run it apart from sign-off),
 `make logic-bench`, `make flow-bench`, `make behavioural-check` (the behavioural model in Icarus on the
 function and wake benches' vectors), `make datasheet-plots` (the datasheet's plots from fresh margin, model and
-energy-split runs; it needs matplotlib from PyPI), and `make levels` and `make benches`, which rewrite the generated netlists
+energy-split runs), and `make levels` and `make benches`, which rewrite the generated netlists
 and decks.
