@@ -423,6 +423,25 @@ in signoff/pending.
        the 75 mV of the 30-sample row, with no wrong read. That miss stands in signoff/pending.
      - make crossings (doc/notes/crossings.md); make mismatch-200 (doc/notes/combined-mismatch.md)
 
+Datasheet conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Sleep setup, retention current and threshold sigma held only with schematic cell netlists or fast pre_n
+       and msen edges.
+     - minor
+     - The rows state their conditions.
+     - runs outside the project's benches; signoff/pending (seq_cell_junctions)
+
 Model with its own timing
 -------------------------
 

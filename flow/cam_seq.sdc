@@ -16,8 +16,8 @@ set_load 0.010 [all_outputs]
 
 # COMMAND INPUTS
 # se and we have the macro's 0.5 ns of setup and 0.3 ns of hold at the rising edge, the window that the
-# whole-macro setup and hold bench drives. sleep is given 1.0 ns of setup: it reaches the state register
-# through a hold delay cell, and that path, not the clock gate latch, sets its setup.
+# whole-macro setup and hold bench drives. sleep reaches the state register through a hold delay cell and
+# is given 1.0 ns of setup.
 set_input_delay -clock clk -max 9.5 [get_ports {se we}]
 set_input_delay -clock clk -max 9.0 [get_ports sleep]
 set_input_delay -clock clk -min 0.3 [get_ports {sleep se we}]

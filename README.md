@@ -62,7 +62,7 @@ SIGNOFF OPEN, with only the search energy failing, which is on the list of open 
 | Setup and hold that the pins had in that bench (project rows) | at most 0.5 and 0.3 ns | 0.495 and 0.286 ns | ss and sf | met |
 | Wake to the first correct vector | at most 30 ns | 22.61 ns | ss (tt 21.52, ff 21.12, fs 21.94, sf 21.33) | met |
 | Wake and sleep-entry errors (project rows) | 0 | 0 | all five corners | met |
-| Retention current, all 256 bits held | at most 5 uA | 0.953 uA | ff (VDDP from 0.9 V), with the kit cells' schematic netlists, without the junction and wiring capacitance that raises it | met |
+| Retention current, all 256 bits held | at most 5 uA | 0.953 uA | ff (VDDP from 0.9 V), without the kit cells' junction and wiring capacitance, which raises it | met |
 | Matched-cell guard (project row) | at least 150 mV | 165.8 mV | fs, 1.98 V, 85 C | met |
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 | Icarus | met |
 | Routed sequencer: setup slack, hold slack, violations | at least 0 | 0.097 ns, 0.049 ns, 0 | slow and fast Liberty | met |

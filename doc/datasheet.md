@@ -57,9 +57,10 @@ mismatched bits. It read every vector right at tt, ss, ff, fs and sf in the clea
 57eb2bf, where the longest setup that a pin had was 0.495 ns (ss) and the longest hold 0.286 ns (sf). That bench
 holds sleep low at every command edge, so it takes no sleep entry at a setup edge. The sleep pin reaches the state
 register through a hold delay cell (dlygate4sd3) and the next-state logic, and that path, not the clock gate's
-latch, sets its setup. The delay cell is slowed by its own junction and wiring capacitance. The peak wake current is
-the wake bench's, in the same run. The input latches close on a clock taken from the clk pin two gates after it, and
-reopen only after the cycle's evaluate and write phases have ended.
+latch, sets its setup. The 1.0 ns and its miss at ss come from sequencer runs at ss, 1.62 V, -40 C with and without
+each kit cell's layout capacitance, made outside the project's benches. The peak wake current is the wake bench's,
+in the same run. The input latches close on a clock taken from the clk pin two gates after it, and reopen only after
+the cycle's evaluate and write phases have ended.
 
 An input capacitance is the charge that an ideal source with a 0.1 ns edge delivers to the pin over one edge,
 divided by the supply, and the table gives the largest over the rise, the fall and the pins of the row. The figures
@@ -95,13 +96,19 @@ schematic netlists. Rows marked open miss their limit and stand on the list of o
 | sense threshold below VDDP, 30 samples, pre_n and msen from 0.1 ns edges through 200 ohm, faster than the macro's own, which give a larger sigma | sigma 11.3 mV | tt |
 | wake, sleep pin low to the first correct vector | 21.12 to 22.61 ns | ff to ss |
 | peak supply current on wake | 13.0 mA | sf |
-| retention current, clock running, with the kit cells' schematic netlists (no junction or wiring capacitance, which raises it, since the figure is the clock's switching in the sequencer) | 0.953 uA | ff, 1.98 V, 85 C |
+| retention current, clock running, with the kit cells' schematic netlists, without the junction and wiring capacitance that raises it | 0.953 uA | ff, 1.98 V, 85 C |
 | trim code chosen by the rule above | 2 | every process corner at 25 C, 1.8 V |
 
-The retention current is the macro's own VDD current. In sleep the clk pin still drives the sequencer's clock gate
-and the gates on the unpowered VDDP (the input latch clock and the phase gates), and its driver pays for that
-charge. With the pin's 18.64 fF of the timing table (measured awake, at tt), that is 18.64 fF x 1.98 V x 100 MHz =
-3.7 uA at 1.98 V and 100 MHz, which the retention row does not count. The pin's capacitance in sleep was not measured.
+The retention current is the macro's own VDD current. It is the clock's switching in the sequencer, so it rises with
+the kit cells' layout capacitance, as a run of the macro with that capacitance, made outside the project's benches,
+showed. In sleep the clk pin still drives the sequencer's clock gate and the gates on the unpowered VDDP (the input
+latch clock and the phase gates), and its driver pays for that charge. With the pin's 18.64 fF of the timing table
+(measured awake, at tt), that is 18.64 fF x 1.98 V x 100 MHz = 3.7 uA at 1.98 V and 100 MHz, which the retention row
+does not count. The pin's capacitance in sleep was not measured.
+
+In the macro, pre_n and msen come from phase_gen's and the replica's output stages, and with their slower edges the
+precharge devices' mismatch enters the threshold. The larger sigma that they give, still under the 20 mV row, is
+from runs of the extracted row made outside the project's benches.
 
 ## Plots
 

@@ -18,8 +18,7 @@ A hold buffer of about 0.3 ns on the sleep branch would use up the setup slack, 
   missed hold by 0.42 to 0.62 ns. CTS is now limited to the raw clk net, so the gate drives its sinks.
 - Port buffers added about 0.25 ns to the se and we paths and broke setup, so they are off.
 - The sleep pin was given 1.0 ns of setup for the gate latch, which alone needs about 0.37 ns at the slow
-  corner. Since the fix below, the path through the delay cell to the state register sets the sleep pin's setup
-  (datasheet, Timing).
+  corner. Since the fix below, the path through the delay cell sets the sleep pin's setup (datasheet, Timing).
 
 ## Fix
 The sleep pin now reaches the state register through a kit delay cell (dlygate4sd3) instantiated in the
