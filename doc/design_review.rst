@@ -457,6 +457,18 @@ match-line model). The planted fault that doubles the replica's trim unit moves 
 Run time
 --------
 
+The clean-clone `.ci/run` of commit f312868 (empty HOME, `env -i`, held to two cores with taskset, two simulations
+at a time) ended with exit 0, SIGNOFF OPEN for cam16x16 on the search energy alone, 3 of 3 planted faults caught,
+and SIGNOFF PASS for cam_row, with each row's worst-corner figure the same as in the README's table from the run of
+commit 57eb2bf. It took 152.3 minutes and 301 minutes of CPU (293 user, 8 system), over CI's 120 minutes and the
+200-minute budget. From the file times of the run folders: function 3,349 s, combined mismatch 2,447 s, wake 1,268
+s, setup and hold 1,033 s, model 985 s, retention 748 s, margin 735 s, delay 412 s, sense 347 s, flow 158 s, energy
+120 s, guard 9 s. No bench changed against commit 57eb2bf. The energy deck's transient took 98 s of ngspice's
+analysis time in this run and 139 s in a `signoff sim` of the same deck at tt right after it, alone on a third core,
+so the machine's speed moved by about 1.4 times between runs. The cause of that spread was not traced.
+
+Earlier run, commit 57eb2bf:
+
 The clean-clone `.ci/run` of commit 57eb2bf (empty HOME, held to two cores with taskset, two simulations at a time)
 passed in 86.2 minutes with 171 minutes of CPU (166 user, 4 system). From the file times of the run folders: function
 3,242 s, combined mismatch 2,217 s for 120 samples, wake 1,329 s, setup and hold 961 s, model 689 s, delay 439 s,
